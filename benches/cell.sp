@@ -1,4 +1,7 @@
 * cell: one gm_cell against its ideal-drain twin, DC transfer
+* ==========================================================================
+* cell.sp  one gm_cell against its ideal-drain twin, DC transfer
+* ==========================================================================
 .include $ROOT/benches/cell_fixture.spice
 
 * --------------------------------------------------------------------------
@@ -10,10 +13,14 @@
 * is a current source set to the pair current of the cell, which a copy of
 * the pair with its common source held at the cell's gives. The cell's tail
 * also feeds the CSC booster line, which the copy's vhold shows.
-xtvp dtvp INP AVDD AVDD sg13_hv_pmos w=3.3u l=4u ng=1
-xtvn dtvn INN AVDD AVDD sg13_hv_pmos w=3.3u l=4u ng=1
-xtcp dtcp INP st st sg13_hv_pmos w=1.2u l=16u ng=1
-xtcn dtcn INN st st sg13_hv_pmos w=1.2u l=16u ng=1
+xtvp1 dtvp INP AVDD AVDD sg13_hv_pmos w=2.48u l=4u ng=1
+xtvp2 dtvp INP AVDD AVDD sg13_hv_pmos w=2.48u l=4u ng=1
+xtvn1 dtvn INN AVDD AVDD sg13_hv_pmos w=2.48u l=4u ng=1
+xtvn2 dtvn INN AVDD AVDD sg13_hv_pmos w=2.48u l=4u ng=1
+xtcp1 dtcp INP st st sg13_hv_pmos w=1.65u l=16u ng=1
+xtcp2 dtcp INP st st sg13_hv_pmos w=1.65u l=16u ng=1
+xtcn1 dtcn INN st st sg13_hv_pmos w=1.65u l=16u ng=1
+xtcn2 dtcn INN st st sg13_hv_pmos w=1.65u l=16u ng=1
 itail AVDD st 2u
 rtail AVDD st 1g
 vtvp AVDD dtvp 0.3
@@ -23,9 +30,11 @@ vtcp stcopy dtcp 0.3
 vtcn stcopy dtcn 0.3
 
 * copy with its common source held at the cell's
-xacp dacp INP sa sa sg13_hv_pmos w=1.2u l=16u ng=1
-xacn dacn INN sa sa sg13_hv_pmos w=1.2u l=16u ng=1
-xat  sa VBTAIL AVDD AVDD sg13_hv_pmos w=6u l=2u ng=2
+xacp1 dacp INP sa sa sg13_hv_pmos w=1.65u l=16u ng=1
+xacp2 dacp INP sa sa sg13_hv_pmos w=1.65u l=16u ng=1
+xacn1 dacn INN sa sa sg13_hv_pmos w=1.65u l=16u ng=1
+xacn2 dacn INN sa sa sg13_hv_pmos w=1.65u l=16u ng=1
+xat  sa VBTAIL AVDD AVDD sg13_hv_pmos w=16.5u l=2u ng=2
 eacs sacopy 0 sa 0 1
 vacp sacopy dacp 0.3
 vacn sacopy dacn 0.3

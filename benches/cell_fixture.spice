@@ -2,13 +2,15 @@
 * cell_fixture.spice  one gm_cell on the real bias, outputs held
 * ==========================================================================
 .include $ROOT/params/trim.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/vds_replica.spice
 .options method=gear reltol=1e-4
 
 vavdd AVDD 0 {vdd}
 
 * bias and Vds references as in the filter
 xbias    AVDD 0 IBIAS VCM IREP VBP VBSF bias
-xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBN vds_replica
+xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN vds_replica
 ibias IBIAS 0 10u
 rbias IBIAS 0 100meg
 vtrim2 trim2set 0 {trim2 * vdd}
@@ -19,9 +21,9 @@ vtrim0 trim0set 0 {trim0 * vdd}
 rtrim0 trim0set TRIM0 1k
 
 * the other cells of the filter share these lines
-xloadgq  AVDD 0 VCM VCM LQP LQN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
-xloadgi  AVDD 0 VCM VCM LIP LIN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
-xloadgfb AVDD 0 VCM VCM LFP LFN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
+xloadgq  AVDD 0 VCM VCM LQP LQN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
+xloadgi  AVDD 0 VCM VCM LIP LIN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
+xloadgfb AVDD 0 VCM VCM LFP LFN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
 vloadq LQP LQN 0
 eloadq LQN 0 VCM 0 1
 vloadi LIP LIN 0
@@ -31,7 +33,7 @@ eloadf LFN 0 VCM 0 1
 
 * cell under test, differential input around VCM plus an input common-mode offset
 .param incm = 0
-xcell AVDD 0 INP INN OUTP OUTN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
+xcell AVDD 0 INP INN OUTP OUTN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
 vicm ICM VCM {incm}
 vdiff DIFF 0 0
 einp INP ICM DIFF 0 0.5
@@ -44,4 +46,4 @@ voutn OUTN HOLD 0
 
 * controlled sinks at their balance current
 icmfb AVDD VCMFB 2u
-xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=2u l=8u ng=1
+xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=4u l=16u ng=1

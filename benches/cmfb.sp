@@ -1,10 +1,13 @@
 * cmfb: loop gain of each common-mode loop with the other closed
+* ==========================================================================
+* cmfb.sp  loop gain of both common-mode loops, common-mode step
+* ==========================================================================
 .include $ROOT/benches/fixture.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
-vinp drivep VCM dc 0
-vinn driven VCM dc 0
+vinp drivep VCM dc {incm}
+vinn driven VCM dc {incm}
 
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 cmxd cmxs cmyd cmys filter_core
 .nodeset v(xdut.xp)={vdd - 1.9} v(xdut.xn)={vdd - 1.9}
@@ -24,6 +27,17 @@ istepxn 0 xdut.xn pwl(0 0 20u 0 20.1u {step_x})
 
 .control
 set num_threads=1
+
+* operating point
+op
+let x_cm_offset_mv = 1000 * ((v(xdut.xp) + v(xdut.xn)) / 2 - v(vcm))
+let y_cm_offset_mv = 1000 * ((v(xdut.yp) + v(xdut.yn)) / 2 - v(vcm))
+let out_offset_mv = 1000 * (v(outp) - v(outn))
+let out_cm_shift_v = (v(outp) + v(outn)) / 2 - v(vcm)
+let cmfb_x_v = v(cmxs)
+let cmfb_y_v = v(cmys)
+print x_cm_offset_mv y_cm_offset_mv out_offset_mv out_cm_shift_v cmfb_x_v cmfb_y_v
+
 
 * X loop
 alter @vbreakx[acmag] = 1

@@ -6,6 +6,7 @@
 .include $ROOT/cells/railquietfilter.spice
 .include $ROOT/params/trim.spice
 .param range_sel = 0
+.param incm      = 0
 .options method=gear reltol=1e-4
 
 

@@ -1,4 +1,7 @@
 * hd3_csc: the filter against its CSC-only twin at equal gm, 1 Vpp, 10 kHz
+* ==========================================================================
+* hd3_csc.sp  filter against its CSC-only twin at equal gm
+* ==========================================================================
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/filter_core_csc.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
@@ -25,10 +28,10 @@ rtinn tdriven TINN 1k
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
-vinp drivep VCM dc 0 sin(0 0.255 10k)
-vinn driven VCM dc 0 sin(0 -0.255 10k)
-vtinp tdrivep TVCM dc 0 sin(0 0.255 10k)
-vtinn tdriven TVCM dc 0 sin(0 -0.255 10k)
+vinp drivep VCM dc {incm} sin({incm} 0.255 10k)
+vinn driven VCM dc {incm} sin({incm} -0.255 10k)
+vtinp tdrivep TVCM dc {incm} sin({incm} 0.255 10k)
+vtinn tdriven TVCM dc {incm} sin({incm} -0.255 10k)
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
 from measure.fit import hd3_from_coefficients, odd_coefficients  # noqa: E402
-from measure.noise import integrated_rms  # noqa: E402
+from measure.noise import contributor_shares, integrated_rms  # noqa: E402
 from measure.response import cutoff, phase_margin, settle_time, worst  # noqa: E402
 from measure.spectrum import fundamental, hd3_dbc  # noqa: E402
 from measure.table import read_table  # noqa: E402
@@ -36,6 +36,14 @@ def noise():
     # 1 kHz to the cutoff: the nominal 50 kHz or the measured one, the wider
     band = max(50e3, corner)
     print(f"vn_uvrms = {integrated_rms(density[:, 0], density[:, 1], 1e3, band) * 1e6:.3f}")
+
+    # three largest device groups, 1 kHz to 50 kHz
+    shares = contributor_shares(os.path.join(os.environ["SIGNOFF_DIR"], "noise_devices.txt"))
+    if len(shares) < 3:
+        raise MeasureError("fewer than three noise contributors")
+    print("largest contributors: " + ", ".join(f"{group} {share * 100:.1f}%" for group, share in shares[:3]))
+    for rank, (group, share) in zip(("largest", "second", "third"), shares):
+        print(f"{rank}_share_pct = {share * 100:.2f}")
 
 
 def hd3():
@@ -119,7 +127,12 @@ def cmfb():
         reverse = max(0.0, float(np.max(-np.sign(peak) * deviation)))
         print(f"cm_step_{name}_peak_mv = {peak * 1e3:.4f}")
         print(f"cm_step_{name}_undershoot_pct = {100 * reverse / abs(peak):.3f}")
-        settled = settle_time(time[after], deviation, 0.0, 0.05 * abs(peak), 20e-6)
+        try:
+            settled = settle_time(time[after], deviation, 0.0, 0.05 * abs(peak), 20e-6)
+        except MeasureError:
+            # an unsettled loop reads as settling over the whole window, which fails its row
+            settled = time[-1] - 20e-6
+            print(f"# cm step at {name}: not settled by the end of the run")
         print(f"cm_step_{name}_settle_us = {settled * 1e6:.3f}")
         settles.append(settled * 1e6)
         undershoots.append(100 * reverse / abs(peak))

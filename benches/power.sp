@@ -1,17 +1,20 @@
 * power: mean supply current after start-up times the supply
+* ==========================================================================
+* power.sp  supply power after start-up
+* ==========================================================================
 .include $ROOT/benches/fixture.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
 
-* The two-integrator loop has a latched common-mode solution as well, so the
-* operating point is steered to the working one. The startup bench shows that
-* the circuit itself leaves both latched states.
-.nodeset v(xdut.xcore.xp)={vdd - 1.9} v(xdut.xcore.xn)={vdd - 1.9}
-.nodeset v(xdut.xcore.yp)={vdd - 1.9} v(xdut.xcore.yn)={vdd - 1.9}
+* The two-integrator loop has a latched common-mode solution as well, so every
+* node is started near the working operating point, from which Newton
+* converges. The startup bench shows that the circuit itself leaves both
+* latched states.
+.include $ROOT/benches/nodesets.spice
 
 vavdd avddset 0 pwl(0 0 10u {vdd})
 ravdd avddset AVDD 0.5
-vinp drivep VCM dc 0
-vinn driven VCM dc 0
+vinp drivep VCM dc {incm}
+vinn driven VCM dc {incm}
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 # benches/prestudy.py  triode PMOS and pair DC sweeps with fits
 # ==========================================================================
 import os
+import re
 import subprocess
 import sys
 
@@ -14,17 +15,17 @@ from measure.fit import hd3_from_coefficients, odd_coefficients, sign_change  # 
 from measure.table import read_table  # noqa: E402
 
 # Conversion devices of gm_cell
-VSC_DEVICE = "sg13_hv_pmos w=3.3u l=4u ng=1"
-CSC_DEVICE = "sg13_hv_pmos w=1.2u l=16u ng=1"
-TAIL_DEVICE = "sg13_hv_pmos w=6u l=2u ng=2"
+VSC_DEVICE = "sg13_hv_pmos w=4.96u l=4u ng=2"
+CSC_DEVICE = "sg13_hv_pmos w=3.3u l=16u ng=2"
+TAIL_DEVICE = "sg13_hv_pmos w=16.5u l=2u ng=2"
 VDS_VSC = 0.30
 VDS_CSC = 0.30
-# largest Vds_v over the corners at the top trim code: 0.354 V at code 4, slow,
-# 105 C on the cell bench, times the code 7 over code 4 G of 1.12 on the trim bench
+# largest Vds_v over the corners at the top trim code: 0.346 V at code 3, slow,
+# 105 C on the cell bench, times the code 7 over code 3 G of 1.16 on the trim bench
 VDS_VSC_LARGEST = 0.40
-VSG_NOMINAL = 1.9
-# common source below the supply at zero input, as in gm_cell at typical
-SOURCE_DROP = 0.37
+# common source below the supply at zero input: 0.39 V at -40 C and 0.54 V at
+# 105 C in gm_cell at typical
+SOURCE_DROP = 0.46
 SWING = 0.5
 VDS_STEPS = np.round(np.arange(0.10, 1.451, 0.05), 3)
 
@@ -32,7 +33,6 @@ DIRECTORY = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-VCM = VDD - VSG_NOMINAL
 
 
 def simulate(name, body, columns):
@@ -48,12 +48,34 @@ def simulate(name, body, columns):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-    return read_table(table, columns)
+    return read_table(table, columns) if columns else None
 
 
-def single_device(vds, device=VSC_DEVICE, vsg=VSG_NOMINAL, name="device"):
+def common_mode_reference():
+    # VCM of the bias block at this corner, IREP into the replica's diode
+    body = f"""
+xbias sup 0 IBIAS VCM IREP VBP VBSF bias
+vs sup 0 {VDD}
+ibias IBIAS 0 10u
+rbias IBIAS 0 100meg
+xirep IREP IREP sup sup sg13_hv_pmos w=125u l=8u ng=125
+.control
+set num_threads=1
+op
+print v(vcm) > TABLE
+.endc
+"""
+    deck_table = os.path.join(DIRECTORY, "vcm.txt")
+    simulate("vcm", body, None)
+    found = re.search(r"v\(vcm\)\s*=\s*([-+0-9.eE]+)", open(deck_table).read())
+    if not found:
+        raise MeasureError("vcm: no VCM printed")
+    return float(found.group(1))
+
+
+def single_device(vds, device=VSC_DEVICE, vsg=None, name="device"):
     # one device, gate swept around its bias, drain on an ideal source
-    gate = VDD - vsg
+    gate = VCM if vsg is None else VDD - vsg
     body = f"""
 xm d g s s {device}
 vs s 0 {VDD}
@@ -151,8 +173,10 @@ def normalised(x, y):
 
 
 def main():
+    global VCM
+    VCM = common_mode_reference()
     vt = threshold()
-    overdrive = VSG_NOMINAL - vt
+    overdrive = VDD - VCM - vt
 
     x, current = single_device(VDS_VSC)
     device_a1, device_a3 = normalised(x, current)
@@ -162,7 +186,7 @@ def main():
     vsc_a1, vsc_a3 = normalised(x, current)
 
     # tail: twice the CSC device's current with its source SOURCE_DROP down
-    x, current = single_device(VDS_CSC, CSC_DEVICE, VSG_NOMINAL - SOURCE_DROP, "csc_device")
+    x, current = single_device(VDS_CSC, CSC_DEVICE, VDD - VCM - SOURCE_DROP, "csc_device")
     tail = 2 * abs(current[np.argmin(abs(x))])
     x, current, source = csc_pair(VDS_CSC, tail, held=True)
     csc_a1, csc_a3 = normalised(x, current)
@@ -180,6 +204,7 @@ def main():
     for vds, device, pair in zip(VDS_STEPS, device_curve, pair_curve):
         print(f"# Vds {vds:.2f} V: device a3/a1 {device:+.5f} /V^2, VSC pair a3/a1 {pair:+.5f} /V^2")
 
+    print(f"vcm_drop_v = {VDD - VCM:.4f}")
     print(f"vt_v = {vt:.4f}")
     print(f"overdrive_v = {overdrive:.4f}")
     print(f"replica_current_ua = {replica * 1e6:.4f}")

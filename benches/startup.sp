@@ -1,4 +1,7 @@
 * startup: settling from the supply ramp, then a 10 kHz tone
+* ==========================================================================
+* startup.sp  settling from the supply ramp and wrong states
+* ==========================================================================
 .include $ROOT/benches/fixture.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
 
@@ -13,8 +16,8 @@ vavdd avddset 0 pwl(0 0 10u {vdd})
 ravdd avddset AVDD 0.5
 
 * tone from 200 us, 0.2 Vpp differential
-vinp drivep VCM dc 0 sin(0 0.05 10k 200u)
-vinn driven VCM dc 0 sin(0 -0.05 10k 200u)
+vinp drivep VCM dc {incm} sin({incm} 0.05 10k 200u)
+vinn driven VCM dc {incm} sin({incm} -0.05 10k 200u)
 
 * wrong common-mode states forced until 30 us: X high with Y low, or the reverse
 .param force_x = 0

@@ -1,5 +1,9 @@
 * vds_loop: loop gain of the replica's loops and of one cell's boosters
+* ==========================================================================
+* vds_loop.sp  loop gain of the replica and booster loops
+* ==========================================================================
 .include $ROOT/cells/vds_replica.spice
+.include $ROOT/benches/gm_cell_loops.spice
 .include $ROOT/params/trim.spice
 .options method=gear reltol=1e-4
 
@@ -8,7 +12,7 @@ ravdd avddset AVDD 0.5
 
 * bias, and the replica with its loops opened at ports
 xbias    AVDD 0 IBIAS VCM IREP VBP VBSF bias
-xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBN
+xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
 + rdrain rfvf rrsense rfvfg vds_replica_core
 ibias IBIAS 0 10u
 rbias IBIAS 0 100meg
@@ -20,9 +24,9 @@ vtrim0 trim0set 0 {trim0 * vdd}
 rtrim0 trim0set TRIM0 1k
 
 * the three other cells of the filter on the same lines
-xloadgq  AVDD 0 VCM VCM LQP LQN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
-xloadgi  AVDD 0 VCM VCM LIP LIN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
-xloadgfb AVDD 0 VCM VCM LFP LFN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB gm_cell
+xloadgq  AVDD 0 VCM VCM LQP LQN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
+xloadgi  AVDD 0 VCM VCM LIP LIN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
+xloadgfb AVDD 0 VCM VCM LFP LFN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB gm_cell
 rloadqp LQP VCM 1meg
 rloadqn LQN VCM 1meg
 rloadip LIP VCM 1meg
@@ -31,8 +35,16 @@ rloadfp LFP VCM 1meg
 rloadfn LFN VCM 1meg
 
 * cell under test with its booster loops opened at ports, inputs at VCM
-xcell AVDD 0 VCM VCM OUTP OUTN VDREF VSBV IREFC VBTAIL VBN VBNC VCMFB
-+ cdvp cdvn cdcp cdcn cdff csvp cdvn cscp cdcn csff gm_cell_core
+* The drawn cell closes its loops inside, so the schematic core stands in,
+* with the drawn cell's wiring on each triode drain (114 to 123 fF, extracted)
+* as lumped capacitance.
+xcell AVDD 0 VCM VCM OUTP OUTN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VCMFB
++ cdvp cdvn cdcp cdcn cdff csvp cdvn cscp cdcn csff gm_cell_loops
+cwdvp cdvp 0 120f
+cwdvn cdvn 0 120f
+cwdcp cdcp 0 120f
+cwdcn cdcn 0 120f
+cwdff cdff 0 120f
 
 * outputs on the integrating capacitance, held at VCM through 1 MOhm
 coutp OUTP 0 12p
@@ -42,7 +54,7 @@ routn OUTN VCM 1meg
 
 * controlled sinks at their balance current
 icmfb AVDD VCMFB 2u
-xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=2u l=8u ng=1
+xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=4u l=16u ng=1
 
 * Middlebrook's double injection at each opened loop: a series voltage from the
 * sensed node to the amplifier input, then a shunt current into that input
@@ -59,6 +71,13 @@ iinj_feedforward 0 csff dc 0 ac 0
 
 .control
 set num_threads=1
+
+* operating point
+op
+let vds_v_mv = 1000 * (v(avdd) - v(vdref))
+let cell_vds_v_mv = 1000 * (v(avdd) - v(cdvp))
+let vsbv_v = v(vsbv)
+print vds_v_mv cell_vds_v_mv vsbv_v
 
 * replica
 alter @vbrk_replica[acmag] = 1

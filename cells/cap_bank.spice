@@ -2,7 +2,7 @@
 * cap_bank.spice  switched cap_cmim bank, four units or one
 * ==========================================================================
 
-.subckt cap_bank AVDD AVSS P N VCM RANGE params: wu=30u lu=30u
+.subckt cap_bank AVDD AVSS P N VCM RANGE params: wu=30u lu=30u wf=30u lf=30u
 
 * --------------------------------------------------------------------------
 * RANGE buffer
@@ -21,7 +21,9 @@ xmbn  high_range low_range AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1
 * parasitic splits evenly between the sides.
 
 * fixed unit
-xc0   P       N        cap_cmim w={wu} l={lu}
+* Smaller than a switched unit by the node's own capacitance, so the ratio
+* of the two ranges is exactly 4 with parasitics.
+xc0   P       N        cap_cmim w={wf} l={lf}
 
 * switched units
 xc1   top1    bottom1  cap_cmim w={wu} l={lu}

@@ -53,14 +53,14 @@ xml5  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
 * --------------------------------------------------------------------------
 * Compensation
 * --------------------------------------------------------------------------
-* The load gate reaches its diode through 580 kOhm and VCMFB through 3 pF.
-* Above the zero near 80 kHz the load behaves as a diode, so the loop gain
+* The load gate reaches its diode through 580 kOhm and VCMFB through 5.4 pF.
+* Above the zero near 50 kHz the load behaves as a diode, so the loop gain
 * falls on the node capacitance alone with a DDA gain of about 0.4. Below
 * the zero the mirror gives full gain and the sensed common mode settles
 * exactly on VCM. Without the capacitor the loop has two integrators and
 * no zero, and it oscillates.
 xrc   sense     load_gate AVSS rppd     w=0.5u l=1150u
-xcc   VCMFB     load_gate      cap_cmim w=45u  l=45u
+xcc   VCMFB     load_gate      cap_cmim w=60u  l=60u
 
 * --------------------------------------------------------------------------
 * Port wiring

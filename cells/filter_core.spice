@@ -10,27 +10,27 @@
 
 * bias and Vds references
 xbias     AVDD AVSS IBIAS VCM IREP VBP VBSF bias
-xreplica  AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBN vds_replica
+xreplica  AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN vds_replica
 
 * two-integrator loop
-xgin  AVDD AVSS INP INN XP XN VDREF VSBV IREFC VBTAIL VBN VBNC CMX_SINK gm_cell
-xgq   AVDD AVSS XN  XP  XP XN VDREF VSBV IREFC VBTAIL VBN VBNC CMX_SINK gm_cell
-xgi   AVDD AVSS XP  XN  YP YN VDREF VSBV IREFC VBTAIL VBN VBNC CMY_SINK gm_cell
-xgfb  AVDD AVSS YN  YP  XP XN VDREF VSBV IREFC VBTAIL VBN VBNC CMX_SINK gm_cell
+xgin  AVDD AVSS INP INN XP XN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC CMX_SINK gm_cell
+xgq   AVDD AVSS XN  XP  XP XN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC CMX_SINK gm_cell
+xgi   AVDD AVSS XP  XN  YP YN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC CMY_SINK gm_cell
+xgfb  AVDD AVSS YN  YP  XP XN VDREF VSBV IREFC VBTAIL VBLD VBN VBNC CMX_SINK gm_cell
 
 * common-mode feedback
 xcmfbx AVDD AVSS XP XN VCM CMX_DRIVE VBP cmfb_dda
 xcmfby AVDD AVSS YP YN VCM CMY_DRIVE VBP cmfb_dda
 
 * integrating capacitors
-xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=42.4u lu=42.4u
-xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=60.5u lu=60.5u
+xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=55.2u lu=55.2u wf=50.8u lf=50.8u
+xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=78.8u lu=78.8u wf=72.6u lf=72.6u
 
 * common-mode poles
-xcxp XP AVSS cap_cmim w=26u l=26u
-xcxn XN AVSS cap_cmim w=26u l=26u
-xcyp YP AVSS cap_cmim w=26u l=26u
-xcyn YN AVSS cap_cmim w=26u l=26u
+xcxp XP AVSS cap_cmim w=50u l=50u
+xcxn XN AVSS cap_cmim w=50u l=50u
+xcyp YP AVSS cap_cmim w=40u l=40u
+xcyn YN AVSS cap_cmim w=40u l=40u
 
 * output buffers
 xbufp AVDD AVSS YP OUTP VBSF sf_buffer
@@ -46,6 +46,7 @@ cw_vsbv   VSBV      AVSS 30f
 cw_irefc  IREFC     AVSS 20f
 cw_vbnc   VBNC      AVSS 20f
 cw_vbtail VBTAIL    AVSS 30f
+cw_vbld   VBLD      AVSS 30f
 cw_vbn    VBN       AVSS 20f
 cw_vbp    VBP       AVSS 15f
 cw_vbsf   VBSF      AVSS 15f

@@ -3,8 +3,8 @@
 * ==========================================================================
 
 .subckt vds_replica AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC
-+ VBNC VBTAIL VBN
-xcore AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBN
++ VBNC VBTAIL VBLD VBN
+xcore AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
 + drain fvf drain fvf vds_replica_core
 .ends vds_replica
 
@@ -15,7 +15,7 @@ xcore AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBN
 * booster line follower (FVFG on FVF). The vds_loop bench opens them.
 
 .subckt vds_replica_core AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC
-+ VBNC VBTAIL VBN DRAIN FVF RSENSE FVFG
++ VBNC VBTAIL VBLD VBN DRAIN FVF RSENSE FVFG
 
 * --------------------------------------------------------------------------
 * trim inverters
@@ -67,13 +67,14 @@ xm_sinkv  VDREF  VBNC   AVSS   AVSS   sg13_hv_nmos w=2u   l=4u    ng=1   $ VBNC 
 * Folded flipped follower. The folding cascode moves the sink gate down to
 * about 0.9 V, because VSBV itself sits above the sink's Vgs and a plain
 * flipped follower would push the booster copy into triode.
-xm_fvf    FOLD   VDREF  VSBV   AVSS   sg13_hv_nmos w=4u   l=16u   ng=1   $ booster copy
+xm_fvf    FOLD   VDREF  VSBV   AVSS   sg13_hv_nmos w=16u  l=16u   ng=2   $ booster copy
 xm_fold1  FOLD   VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ VBTAIL unit
 xm_fold2  FOLD   VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ VBTAIL unit
+xm_fold3  FOLD   VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ copy at two units
 xm_foldc  FVF    VSBV   FOLD   FOLD   sg13_hv_pmos w=10u  l=2u    ng=2
 xm_fvfld  FVF    VBN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ VBN unit
 xm_vsbv   VSBV   FVFG   AVSS   AVSS   sg13_hv_nmos w=10u  l=2u    ng=2   $ up to 28 uA
-xc_comp   FVF    VSBV   cap_cmim w=25u l=25u                           $ pm 65 deg
+xc_comp   FVF    VSBV   cap_cmim w=50u l=50u                           $ pm 65 deg
 
 * The fixed sink keeps VSBV from floating up while the lines are still off.
 xm_vsbmin VSBV   VBN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ VBN unit
@@ -82,10 +83,10 @@ xm_vsbmin VSBV   VBN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ VBN u
 * replica triode with regulated cascode
 * --------------------------------------------------------------------------
 xm_tri    DRAIN  VCM    AVDD   AVDD   sg13_hv_pmos w=2u   l=4u    ng=1   $ triode at Vds_v
-xm_casc   RDIODE CASCG  DRAIN  DRAIN  sg13_hv_pmos w=40u  l=4u    ng=4   $ Vsg 0.85 V
-xm_boost  CASCG  RSENSE VSBV   AVSS   sg13_hv_nmos w=4u   l=16u   ng=1   $ booster copy
-xm_bload  CASCG  VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ VBTAIL unit
-xc_casc   CASCG  AVDD   cap_cmim w=12u l=12u                           $ loop pm above 55 deg
+xm_casc   RDIODE CASCG  DRAIN  DRAIN  sg13_hv_pmos w=80u  l=4u    ng=8   $ cell cascode
+xm_boost  CASCG  RSENSE VSBV   AVSS   sg13_hv_nmos w=16u  l=16u   ng=2   $ booster copy
+xm_bload  CASCG  VBLD   AVDD   AVDD   sg13_hv_pmos w=4u   l=8u    ng=1   $ two VBLD units
+xc_casc   CASCG  AVDD   cap_cmim w=24u l=24u                           $ loop pm above 55 deg
 
 * --------------------------------------------------------------------------
 * tracking lines
@@ -94,17 +95,23 @@ xm_rdiode RDIODE RDIODE AVSS   AVSS   sg13_hv_nmos w=16u  l=8u    ng=16
 xm_rcopy  VBTAIL RDIODE AVSS   AVSS   sg13_hv_nmos w=5u   l=8u    ng=5   $ 5/16 of I_r
 xm_vbtail VBTAIL VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ VBTAIL unit
 xm_vbnsrc VBN    VBTAIL AVDD   AVDD   sg13_hv_pmos w=10u  l=2u    ng=2   $ VBTAIL unit
+* VBLD feeds only the booster loads. Their long devices keep the load gm low,
+* because a booster turns its load's noise current into drain motion.
+xm_rcopyl VBLD   RDIODE AVSS   AVSS   sg13_hv_nmos w=5u   l=8u    ng=5   $ 5/16 of I_r
+xm_vbld   VBLD   VBLD   AVDD   AVDD   sg13_hv_pmos w=2u   l=8u    ng=1   $ VBLD unit
 xm_vbn    VBN    VBN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ VBN unit
 
 * --------------------------------------------------------------------------
 * start-up
 * --------------------------------------------------------------------------
-* VBTAIL feeds the replica's own booster load. While no replica current
-* flows, START is pulled up by one IREP finger and the kick device pulls
-* VBTAIL down; one RDIODE finger turns it off once I_r is running.
+* VBLD feeds the replica's own booster load and VBTAIL its booster line.
+* While no replica current flows, START is pulled up by one IREP finger and
+* the kick devices pull both lines down. One RDIODE finger turns them off
+* once I_r is running.
 xm_supull START  IREP   AVDD   AVDD   sg13_hv_pmos w=1u   l=8u    ng=1   $ 0.08 uA
 xm_sudet  START  RDIODE AVSS   AVSS   sg13_hv_nmos w=1u   l=8u    ng=1
 xm_sukick VBTAIL START  AVSS   AVSS   sg13_hv_nmos w=1u   l=40u   ng=1   $ few uA kick
+xm_sukikl VBLD   START  AVSS   AVSS   sg13_hv_nmos w=1u   l=40u   ng=1   $ few uA kick
 
 * --------------------------------------------------------------------------
 * decoupling
@@ -112,6 +119,7 @@ xm_sukick VBTAIL START  AVSS   AVSS   sg13_hv_nmos w=1u   l=40u   ng=1   $ few u
 xc_vdref  VDREF  AVDD   cap_cmim w=40u l=40u
 xc_irefc  IREFC  AVDD   cap_cmim w=20u l=20u
 xc_vbtail VBTAIL AVDD   cap_cmim w=20u l=20u
+xc_vbld   VBLD   AVDD   cap_cmim w=6u l=6u
 xc_vbnc   VBNC   AVSS   cap_cmim w=20u l=20u
 xc_vbn    VBN    AVSS   cap_cmim w=20u l=20u
 
@@ -123,6 +131,7 @@ cw_vsbv   VSBV   AVSS   100f                                             $ wire 
 cw_irefc  IREFC  AVSS   50f                                              $ wire load estimate
 cw_vbnc   VBNC   AVSS   50f                                              $ wire load estimate
 cw_vbtail VBTAIL AVSS   50f                                              $ wire load estimate
+cw_vbld   VBLD   AVSS   50f                                              $ wire load estimate
 cw_vbn    VBN    AVSS   50f                                              $ wire load estimate
 
 .ends vds_replica_core

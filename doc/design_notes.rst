@@ -11,82 +11,142 @@ railquietfilter design notes
 
 The prestudy command bench sweeps one sg13_hv PMOS in triode and each whole pair around its bias,
 drains on ideal sources, and fits a1 and a3 of the differential current by least squares (fifth
-order, odd terms kept). The devices are the cell's own: VSC w 3.3u l 4u at Vds_v 0.30 V with its
-sources on AVDD, and CSC w 1.2u l 16u at Vds_c 0.30 V on a PMOS tail (w 6u l 2u, two fingers)
-mirrored from a fixed current, its drains held at the common source less Vds_c. Vsg is 1.9 V at
-each corner's supply. The table below gives a3/a1 of each pair, counted with the differential
-current positive in the direction of G, the Vds at which the VSC's a3 changes sign, that Vds over
-Vov, and the margin: the sign change over the largest Vds_v/Vov of any trim code (code 7, Vds_v
-0.40 V). Figures are from the schematic, by ``signoff sim signoff/railquietfilter.toml prestudy``
-at tt, 27 C and by the full ``signoff run`` at both temperature ends of each corner.
+order, odd terms kept). The devices are the cell's own: the VSC (two units of w 2.48u, l 4u) at
+Vds_v 0.30 V with its sources on AVDD, and the CSC (two units of w 1.65u, l 16u) at Vds_c 0.30 V
+on a PMOS tail (w 16.5u, l 2u, two fingers) mirrored from a fixed current, its drains held at
+the common source less Vds_c. The gates sit on the VCM that the bias block gives at each corner.
+The table below gives a3/a1 of each pair, counted with the differential current positive in the
+direction of G, the Vds at which the VSC's a3 changes sign, that Vds over Vov, and the margin:
+the sign change over the largest Vds_v of any corner and trim code (code 7, 0.40 V). Figures are
+from the schematic, by the full ``signoff run`` at both temperature ends of each corner and by
+``signoff sim signoff/railquietfilter.toml prestudy --corner tt --at temp=27``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - AVDD less VCM (V)
      - VSC a3/a1 (1/V²)
      - CSC a3/a1 (1/V²)
      - VSC sign change (V)
      - Sign change / Vov
      - Margin
    * - tt, 27 C
-     - +0.00197
-     - -0.0241
-     - 0.557
+     - 1.90
+     - +0.00199
+     - -0.0333
+     - 0.558
      - 0.455
-     - 1.39
+     - 1.40
    * - tt, -40 C
-     - +0.00453
-     - -0.0311
-     - 0.553
-     - 0.480
-     - 1.38
+     - 1.82
+     - +0.00232
+     - -0.0473
+     - 0.501
+     - 0.468
+     - 1.25
    * - tt, 105 C
-     - +0.00042
-     - -0.0177
-     - 0.336
-     - 0.254
-     - 0.84
-   * - slow, -40 C
-     - +0.00251
-     - -0.0353
-     - 0.507
-     - 0.460
-     - 1.27
-   * - slow, 105 C
-     - -0.00090
-     - -0.0215
-     - 0.239
-     - 0.187
-     - 0.60
-   * - fast, -40 C
-     - +0.00555
-     - -0.0273
-     - 0.589
-     - 0.489
-     - 1.47
-   * - fast, 105 C
-     - +0.00103
-     - -0.0150
+     - 2.00
+     - +0.00155
+     - -0.0170
+     - 0.629
      - 0.442
-     - 0.323
-     - 1.10
+     - 1.57
+   * - slow, -40 C
+     - 1.89
+     - +0.00223
+     - -0.0374
+     - 0.504
+     - 0.460
+     - 1.26
+   * - slow, 105 C
+     - 2.08
+     - +0.00156
+     - -0.0157
+     - 0.640
+     - 0.439
+     - 1.60
+   * - fast, -40 C
+     - 1.74
+     - +0.00192
+     - -0.0684
+     - 0.488
+     - 0.466
+     - 1.22
+   * - fast, 105 C
+     - 1.92
+     - +0.00122
+     - -0.0187
+     - 0.614
+     - 0.441
+     - 1.54
 
-The two pairs curve in opposite directions everywhere but at slow, 105 C, where the VSC's a3
-has already changed sign at 0.24 V, below Vds_v. The margin row asks for 1.15; it is missed at
-105 C at every corner (0.84 tt, 0.60 slow, 1.10 fast), because the sign change falls with
-temperature faster than Vov grows. The specification's concave VSC and convex CSC are read, as
-the design review states, as opposite signs of a3 of each whole pair. The CSC's a3/a1 is about
-twelve times the VSC's, so the cell is mostly VSC: the CSC devices are 1.2u by 16u against 3.3u
-by 4u. The CSC with fixed drains has the opposite sign (+0.01 to +0.04 /V²), which is why its
-drains are held at the common source less Vds_c.
+The two pairs curve in opposite directions at every corner, and the VSC's sign change lies at
+least 1.22 times above the largest Vds_v. The bias block's VCM is a PMOS diode drop below AVDD,
+so it grows with temperature and the VSC's overdrive with it, which keeps the sign change high
+at 105 C. The CSC's a3/a1 is 8 to 56 times the VSC's, so the cell is mostly VSC: the CSC units
+are w 1.65u by l 16u against w 2.48u by l 4u. The CSC with fixed drains has the opposite sign
+(+0.01 to +0.04 /V²), which is why its drains are held at the common source less Vds_c.
 
-2. Failures and fixes
+2. Noise budget
+===============
+
+The first cut's integrated output noise was 234 uVrms at slow, 105 C against the 150 uVrms limit.
+The noise bench prints the share of each device group in the output noise power from 1 kHz to
+50 kHz, from the generator totals of a .noise run (a group is one device name in every cell and
+on both sides, such as xmlv for the VSC booster loads). The table below gives the noise and the
+three largest groups after each step, each from ``signoff sim signoff/railquietfilter.toml noise
+--corner slow --at temp=105`` on the schematic, except the last row, which is from the full
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Noise (uVrms)
+     - Largest groups
+   * - first cut
+     - 234.3
+     - booster loads 44.6%, VSC 23.7%, boosters 12.5%
+   * - booster loads on their own VBLD line, w 2u l 8u in strong inversion
+     - 193.2
+     - VSC 34.6%, booster loads 19.5%, boosters 18.0%
+   * - sinks at w 4u l 16u
+     - 180.0
+     - VSC 40.4%, booster loads 22.9%, boosters 21.2%
+   * - boosters at w 8u l 16u
+     - 157.3
+     - VSC 49.3%, boosters 16.6%, booster loads 15.1%
+   * - G and C scaled by 1.5, booster current doubled
+     - 135.9
+     - VSC 46.2%, booster loads 18.3%, boosters 16.9%
+   * - boosters at w 16u l 16u, cascodes at w 80u
+     - 125.8
+     - VSC 53.7%, feedforward sinks 12.9%, boosters 12.5%
+   * - CMFB repair (section 3), larger grounded caps on X and Y
+     - 119.3
+     - VSC 53.2%, boosters 13.4%, booster loads 12.0%
+   * - trim code 3, full run
+     - 120.1
+     - VSC 52.2%, boosters 14.3%, booster loads 12.8%
+
+A booster turns its load's noise current into drain motion (the current over the booster's gm),
+and the triode device turns drain motion into output current through its channel conductance,
+about three times its gm. The repair therefore lowered the load's gm (long devices on a line of
+their own), raised the booster's gm (wide devices at twice the current, within the headroom that
+wider cascodes leave), and gave the sinks four times their area for flicker noise. What remains
+is mostly the flicker noise of the VSC devices themselves, whose length cannot grow without
+moving their a3 sign change down (section 3), so G and C were scaled together by 1.5 inside the
+power row (1.98 mW at typical). The final figure leaves a margin of 20% on the 150 uVrms limit.
+
+3. Failures and fixes
 =====================
 
 Each failure below was met in a simulation of this design, and the fix is in the sources. Its
-figures are from the schematic, by ``signoff sim`` of the bench named or by the full ``signoff
-run``, at the corner given.
+figures are from ``signoff sim`` of the bench named or from the full ``signoff run``, at the
+corner given, on the schematic until gm_cell was drawn and with the extracted gm_cell in the
+filter after that (narrow units, offset, supply rejection). A row that still misses after three
+recorded attempts stays on signoff/pending with its best figure.
 
 Equal VSC and CSC
    The paper's 1:1 ratio assumes equal Taylor coefficients in both pairs. On sg13_hv the CSC's
@@ -99,21 +159,45 @@ Booster source line
 
 Booster headroom
    With 10u cascodes the cascode Vsg left the boosters in triode at slow, -40 C. The cascodes
-   were widened to 40u with 4 fingers, which lowers their Vsg.
+   were widened to 40u with 4 fingers, which lowers their Vsg. The wider boosters of the noise
+   repair lowered the booster Vgs again, and at typical, -40 C a booster kept only 0.30 V
+   against a Vdsat of 0.26 V. Its gain fell to about 57, the VSC drain moved by 2.4 mV and
+   the cell's G error reached -4.4% at slow, -40 C. The cascodes went to 80u with 8 fingers,
+   which gives the drain swing back (0.9 mV) and a G error of -0.3%.
 
-Latched common mode
-   The two-integrator loop also has a common-mode solution with X high and Y low, and the DC
-   operating point often lands on it. The benches steer X and Y with nodesets, the loop gains
-   are taken by Middlebrook breaks rather than from a DC point, and the startup bench starts from
-   both wrong states to show that the circuit leaves them (about 40 us at typical). signoff notes
-   that every filter bench's operating point is found only by ngspice's transient fallback; the
-   gains and cutoffs that follow match the intended state, but a plain Newton operating point is
-   not reached yet.
+Latched common mode and the operating point
+   The two-integrator loop also has a common-mode solution with X high and Y low. With nodesets
+   on X and Y alone, gmin and source stepping failed and ngspice fell back to a transient
+   operating point in every filter bench. ``make nodesets`` now writes a nodeset for every node
+   of the filter, averaged from the operating points at typical and slow (nodes above 1.2 V are
+   written below the supply), one file for the drawn filter and one for the schematic filter of
+   the noise bench. Newton then converges directly at every corner and both temperature ends in
+   the ac and noise benches, which was checked in their run logs. The hd3_csc, cmfb, vds_loop,
+   startup and cell benches, whose hierarchy differs, still reach some operating points by the
+   transient fallback. The small-signal benches print their operating point (the common mode of
+   X and Y less VCM, the CMFB control voltages, the replica's Vds_v), and project rows hold those
+   figures in range at every corner, so a latched state fails its rows. The startup bench starts
+   from both wrong states and leaves them.
 
 Booster loop phase margin
    The first cut's replica and feedforward booster loops had 48 degrees. Each booster gate got
    a cap_cmim pole capacitor to AVDD (8 um square in the cell, 12 um on the shared feedforward
-   drain and the replica), which gives 74 degrees at typical.
+   drain and the replica), which gives 74 degrees at typical. The noise repair made the boosters
+   wider and doubled their current, which raised the loop bandwidth, and the VSC loop fell to 31
+   degrees and the follower loop to 30. The pole capacitors were scaled (22u square on the VSC
+   gates, 12u on the CSC gates, 24u on the feedforward gate, 24u on the replica and 50u across
+   the follower), which gives at least 58.6 degrees (the CSC loop at slow) and 61 to 76 degrees elsewhere. The vds_loop bench opens the
+   loops of the schematic core, because the drawn cell closes them inside, and adds the drawn
+   cell's 120 fF of wiring on each triode drain.
+
+Replica loop response at the fast corner
+   Opened at its sense node, the replica loop shows a rising phase from a few kHz at the fast
+   corner, which is the signature of a right-half-plane pole of the self-biased current loop
+   (I_r, VBTAIL and VBLD, the booster load). The printed margin then wraps past 360 degrees
+   (426 degrees, that is 66 degrees past a full turn). The VBLD decoupling was cut from 20u to 6u
+   square, which removed a sharp resonance near 15 kHz at typical. The closed loop settles in the
+   startup bench at every corner, from the supply ramp and from both wrong states, which stands
+   for its stability until the replica's own start-up loop is opened in a bench of its own.
 
 Replica loop bench
    A port typo in the vds_loop bench left a booster gate floating and the matrix singular. The
@@ -132,15 +216,23 @@ Ideal-drain twin
    between runs at fast, -40 C.
 
 VSC sign change at slow, 105 C
-   The pre-study puts the VSC's sign change at 0.24 V at slow, 105 C, below Vds_v of 0.30 V.
-   One attempt halved Vds_v to 0.15 V (two rppd segments in R_v, VSC and feedforward widths
-   doubled, replica device doubled to keep its current). Both pairs then kept opposite signs at
-   every corner with a margin of 1.19, and the cell's HD3 improved to -86 dBc at typical, but
-   the worst supply rejection of 20 samples fell to 34.9 dB in the high range and the noise at
-   slow, 105 C rose from 233 to 488 uVrms, because a triode device's channel conductance
-   over its gm grows as Vov/Vds. The binding supply row decides, so Vds_v stays at 0.30 V, the
-   hd3 row holds at slow, 105 C with -65.4 dBc, and the pre-study rows at that corner stay on
-   the pending list with their figures.
+   The first pre-study put the VSC's sign change at 0.24 V at slow, 105 C, below Vds_v of 0.30
+   V, and the margin row read 0.60, 0.84 and 1.10 at slow, typical and fast, 105 C. Three
+   attempts are recorded.
+
+   1. Vds_v halved to 0.15 V (two rppd segments in R_v, VSC and feedforward widths doubled).
+      Both pairs kept opposite signs with a margin of 1.19, but the worst supply rejection fell
+      to 34.9 dB and the noise at slow, 105 C rose from 233 to 488 uVrms, because a triode
+      device's channel conductance over its gm grows as Vov/Vds. Not kept.
+   2. A shorter VSC (w 1.65u, l 2u) moved the sign change at slow, 105 C to 0.44 V (margin
+      1.11), and a longer one (l 8u) moved it down to 0.18 V. The short device has a quarter of
+      the area and four times the flicker noise power. Not kept.
+   3. A larger VSC overdrive. The pre-study had held every corner at a Vsg of 1.9 V, while the
+      bias block's VCM, a diode drop below AVDD, gives 1.74 V at fast, -40 C and 2.08 V at slow,
+      105 C. The pre-study now takes VCM from the bias block at each corner. With the real
+      overdrive the VSC's a3 is positive and the sign change lies at 0.49 to 0.64 V everywhere,
+      a margin of at least 1.22 (section 1), so both rows are met. A VCM raised by 0.1 V more
+      (an rppd drop in the bias block) was tried as well and cost 12% in noise. Not kept.
 
 Cell HD3 with the input common mode high
    With CSC devices of 2u by 16u on a full VBTAIL unit, the cell's a3 was negative at every
@@ -150,12 +242,127 @@ Cell HD3 with the input common mode high
    0.09 V of AVDD, so the tail was scaled with them: 1.2u devices on 0.6 of a VBTAIL unit keep the
    current density and S, and the worst cell HD3 is -69.0 dBc (slow, -40 C, input common mode +0.1 V).
 
-Noise
-   The integrated output noise from 1 kHz to the cutoff is well above its 150 uVrms limit at
-   slow, 105 C. A .noise run of the schematic filter there, with each generator's share
-   integrated from 1 kHz to 50 kHz, puts about 60% of the noise power in the VSC drain
-   regulation: the booster loads (46%) and the boosters (14%). Their noise is a voltage on the
-   triode drain, and the triode device turns it into current through its channel conductance,
-   about three times its gm at Vds/Vov near 0.25. The VSC devices themselves take 21% and the
-   NMOS sinks 17%. The row stays pending with its figure until the booster loads get a lower-gm
-   bias and the boosters a larger gm within their headroom.
+Cell HD3 after the noise repair
+   The noise repair scaled G by 1.5 and widened the boosters and cascodes, and the cell's a3
+   became more negative at -40 C with the input common mode 0.1 V high. Four CSC widths are
+   recorded, each on a tail scaled with it: 1.4u (-62.6 dBc at slow, -40 C, +0.1 V), 1.8u
+   (-64.3), 2.4u (-66.0) and 3.3u (-66.9). A wider CSC helps at -40 C and costs at 105 C (-74.8,
+   -73.8, -72.6 and -71.1 dBc), because the CSC's positive share there grows with it. The 3.3u
+   pair is kept, and at trim code 3 the worst case is -66.9 dBc at fast, -40 C, +0.1 V against
+   the -68 dBc cell budget. The row stays on the pending list. The filter's hd3 rows hold with
+   at least 16 dB of margin, so the cell budget is the only figure that misses.
+
+Narrow units
+   The drawn cell splits each VSC and CSC device into two units for the common centroid. The
+   extracted cell's G came out 2.0 to 2.4% above the ideal-drain twin at every corner, while
+   the schematic read -0.1%. Splitting the schematic the same way moved its G by 2.1%, so the
+   cause is the narrower units, not the wiring. The schematic, the twin and the pre-study now
+   carry the units (two of w 2.48u for the VSC, two of w 1.65u for the CSC).
+
+Common-mode loops after the larger sinks
+   The sinks went to 4u by 16u for their flicker noise, which put six times the gate area on
+   each CMFB output. The X loop fell to 51 degrees at typical. The controlled part went back to
+   two units per side (40% of each sink), the grounded caps on X went to 50u square and those on
+   Y to 40u, and the CMFB compensation capacitor went from 45u to 60u square. The worst margin
+   is now 60.2 degrees (fast, high range, full run).
+
+Cutoff trim
+   With equal binary legs on a common base the cutoff steps are nearly equal in kHz, so the step
+   is largest at the lowest code (4.75% from code 0 to code 1 at the first cut). The span row
+   asks for 12% both ways and the step row for at most 4%. Three attempts are recorded.
+
+   1. Base of 44 fingers with legs of 2, 4 and 8, code 4 committed: step 4.75%, span 12.1%.
+   2. The same legs with the integrating capacitors scaled so that code 3 lands on 50 kHz:
+      span 12.3% down and 16.5% up, step 4.67%. Kept.
+   3. A bit that removes fingers from the input diode, so that it multiplies the current
+      instead of adding to it, with legs on the output. A search over every finger count up to
+      160 input and 120 output fingers, with the cutoff following the current to the power 1.046
+      as measured, finds at best a 3.95% step with an 11.8% span. Not built.
+
+   Seven steps that reach 12% both ways from an inner code need every step between 3.85 and
+   4.0%, which additive legs cannot give, so the step row stays on the pending list with 4.67%.
+
+High range off centre
+   The high range sat at 189 kHz where the low range sat at 50 kHz, because the grounded
+   capacitance at X and Y and the gate and wiring capacitance of the cells do not switch with
+   RANGE. The fixed unit of each bank is now smaller than a switched unit by that capacitance
+   (cap_bank parameters wf and lf), so the ratio is 4.0 with parasitics. At trim code 3 the
+   extracted filter gives 49.9 and 200.5 kHz at typical.
+
+Output offset under mismatch
+   Over 20 fixed-seed samples in each range the differential output offset reached 16.2 mV in
+   the full run against the project row of 10 mV (standard deviation 7.8 mV). A triode device's
+   current is about 2.3 V times its gm, so a 0.3% beta mismatch is already 7 mV at the input,
+   and the sinks and the boosters (through the triode channel conductance) add to it. Three
+   attempts are recorded, on the schematic over the same 20 samples: four times the VSC area
+   (standard deviation 7.1 mV), four times the sink area (6.2 mV) and four times the sink and
+   booster area (5.6 mV, worst 10.0 mV). No group dominates, the VSC length is held by its a3
+   sign change, and four times the sink gate area would load the CMFB outputs past their margin,
+   so none is kept and the row stays on the pending list.
+
+Noise bench on the drawn filter
+   The extracted netlist numbers its devices, so the noise shares of the drawn filter read as
+   one group. The specification takes noise on the schematic, so the noise bench now runs the
+   filter on schematic cells (benches/filter_schematic.spice, generated by make from the cells),
+   with its own nodesets.
+
+Supply rejection
+   The worst of 20 samples is 45.3 dB in the high range against the stretch row's 50 dB (the
+   binding row asks for 40 dB). In that sample (number 14) the AVDD-to-differential gain at 1 MHz
+   is -39.7 dB at X, -45.4 dB at Y and -45.5 dB at the output, so the buffers add nothing and
+   the path is a common-mode to differential conversion at X, carried to Y by GI. The common
+   mode of X follows AVDD within 0.7 dB at 1 MHz, and the mismatch of the three cells that load
+   X turns it into a differential current. The grounded capacitors on X and Y are not part of
+   it: moving their bottom plates to AVDD left the figure unchanged to five digits. A smaller
+   conversion needs better matched cells, the same area that the offset row asks for, so the
+   stretch row is left missed.
+
+4. Crossing runs
+================
+
+The crossing runs of the final design are being repeated, and their table follows with that run.
+
+5. Drawn gm_cell
+================
+
+layout/gm_cell.tcl draws the core cell from the kit's Magic device generators and wires it by
+hand. ``make layout`` builds build/gm_cell.mag and build/gm_cell.gds in about 1.3 s, and
+doc/gm_cell_layout.png is drawn from that GDS by doc/plot_layout.py (``make layout-plot``).
+
+The four conversion devices sit in common centroid. The VSC row reads feedforward device, dummy,
+vp, vn, vn, vp, dummy, feedforward device in the AVDD well, and the CSC row below it reads dummy,
+cp, cn, cn, cp, dummy in its own well on the common source, both about the same centre line.
+Cascodes, boosters and sinks are matched by pair in rows of their own, with the sink units
+alternating between the two sides, and every NMOS row lies between substrate tie rows.
+
+The drawn cell's figures are given in the table below, from ``signoff run signoff/gm_cell.toml``
+and from the project's rule check, ``python3 -m measure.layout_rules build/gm_cell.gds``, which
+``make test`` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 117.2 um by 142.2 um, 16,661 um²
+   * - wiring capacitance, C-only extraction
+     - 1,235 fF in all
+   * - kit DRC, KLayout deck
+     - 0 errors
+   * - LVS
+     - match
+   * - LU.b, largest distance of an N+ point to a substrate tie
+     - 4.8 um (at most 20 um)
+   * - wide-metal spacing, Metal5 beside plates over 10 um
+     - 0.600 um (at least 0.6 um)
+
+The extracted wiring is larger than the estimates that the schematic carried: 42 to 44 fF on the
+inputs, 64 to 69 fF on the outputs, 99 to 107 fF on the booster gates and 114 to 123 fF on the
+triode drains, most of it from the Metal5 spines and Metal4 tracks over the devices. The filter
+runs the extracted cell in every bench except two: the vds_loop bench opens the booster loops of
+the schematic core with the drawn drain wiring added as lumped capacitance, and the noise bench
+runs the schematic, as the specification asks. The planted layout fault
+(tests/faults/sinks_substrate_tie.patch) moves the sinks' substrate ties 30 um aside, and the
+kit's DRC reports LU.b on every sink NMOS.
+

@@ -12,8 +12,9 @@ railquietfilter design review findings
 The plan was read against the specification before the first circuit, and each fault below was
 worked through a concrete case at the corner where it bites. The table gives the failing case, its
 severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
-come from the first round, and D1 from a second reading of the operating point. The figures in
-the failing cases are estimates worked from the plan, not simulation results.
+come from the first round, and D1 from a second reading of the operating point. Their figures are
+estimates worked from the plan, not simulation results. Findings T1 to T9 come from a review of
+the filter at typical and of its first corner runs, and their figures are simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +55,8 @@ the failing cases are estimates worked from the plan, not simulation results.
      - At Vds_v = 0.5 V the VSC sits at Vds/Vov = 0.40, where its a3 changes sign, and over corners
        and trim codes the ratio spans 0.26 to 0.74, so the VSC can take the CSC's sign at slow and
        cold.
-     - Vds_v = 0.30 V at the nominal code, chosen from the pre-study. The sign change lies at
-       0.51 to 0.59 V at typical, fast and slow, -40 C, but falls to 0.24 V at slow, 105 C, so
-       that corner is still open.
+     - Vds_v = 0.30 V at the nominal code, chosen from the pre-study. At each corner's own VCM the
+       sign change lies at 0.49 to 0.64 V, at least 1.22 times the largest Vds_v (finding T2).
      - prestudy rows (a3 signs, sign-change margin) at every corner and both temperature ends,
        hd3 row at every corner, crossing runs
    * - R5
@@ -109,3 +109,60 @@ the failing cases are estimates worked from the plan, not simulation results.
        longer grows with temperature, and the tail follows the trim.
      - cell bench rows cell_s_headroom, cell_csc_current_bias and cell_hd3 at every corner and
        both temperature ends, with the input common mode on VCM and 0.1 V high
+   * - T1
+     - high
+     - The noise at slow, 105 C was 234 uVrms against 150. About 60% came from the VSC drain
+       regulation, whose load noise the booster turns into drain motion and the triode channel
+       conductance, about three times gm, into output current.
+     - Booster loads on a line of their own in strong inversion, boosters four times wider at twice
+       the current, sinks at l 16u, G and C scaled by 1.5. 120 uVrms.
+     - noise row, noise share rows at slow, 105 C
+   * - T2
+     - high
+     - The pre-study put the VSC's a3 sign change at 0.24 V at slow, 105 C, below Vds_v.
+     - The pre-study had held Vsg at 1.9 V. It now takes VCM from the bias block, whose diode drop
+       grows with temperature, and the margin is at least 1.22.
+     - prestudy rows at every corner and both temperature ends
+   * - T3
+     - medium
+     - The first trim step was 4.75% against 4%, with equal binary legs on a base.
+     - Code 3 committed, which gives a 12.3% span both ways. Steps of at most 4% with that span
+       need steps of 3.85 to 4.0% at every code, which additive legs cannot give.
+     - trim rows, step row on the pending list
+   * - T4
+     - medium
+     - The high range sat at 189 kHz with the low range at 50 kHz, because the node capacitance
+       does not switch with RANGE.
+     - The fixed bank unit is smaller than a switched unit by the node capacitance. 49.9 and
+       200.5 kHz at typical.
+     - cutoff_low and cutoff_high rows
+   * - T5
+     - medium
+     - Every filter bench found its operating point only by ngspice's transient fallback, which
+       can land on the latched common-mode state.
+     - Generated nodesets on every node, from which Newton converges in the ac and noise benches.
+       The small-signal benches print their operating point.
+     - op rows of the ac, supply, noise, cmfb and vds_loop benches at every corner
+   * - T6
+     - low
+     - The worst supply rejection of 20 samples was 47.4 dB against the 50 dB stretch row.
+     - The path is a common-mode to differential conversion at X by cell mismatch, carried to Y
+       by GI. Not improved, as it needs the same area as the offset.
+     - supply_rejection rows
+   * - T7
+     - high
+     - The wider boosters of the noise repair cut the VSC and follower loop margins to about 30
+       degrees.
+     - Booster pole capacitors scaled with the booster gm.
+     - vds_loop_pm row
+   * - T8
+     - high
+     - The larger sinks loaded the CMFB outputs and cut the X loop to 51 degrees at typical.
+     - Two controlled units per side, larger grounded caps on X and Y, larger CMFB compensation.
+     - cmfb_pm row, planted fault small_cmfb_compensation
+   * - T9
+     - medium
+     - The drawn cell's units, half as wide as the schematic devices, raised G by 2.1 to 2.4%
+       against the ideal-drain twin.
+     - The schematic and the twin carry the units.
+     - cell_g_error row of signoff/gm_cell.toml on the extracted cell

@@ -12,7 +12,7 @@ import numpy as np
 from measure import MeasureError
 from measure.__main__ import main
 from measure.fit import hd3_from_coefficients, odd_coefficients, sign_change
-from measure.noise import integrated_rms
+from measure.noise import contributor_shares, integrated_rms
 from measure.response import cutoff, phase_margin, settle_time, worst
 from measure.spectrum import harmonics, hd3_dbc
 from measure.table import read_table
@@ -140,6 +140,35 @@ class Noise(unittest.TestCase):
         frequency = np.logspace(3, 4, 20)
         with self.assertRaises(MeasureError):
             integrated_rms(frequency, np.ones(20), 1e2, 5e3)
+
+    def write_summary(self, lines):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("\n".join(lines) + "\n")
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_shares(self):
+        # xmlv 9 + 16, xmv 1, xmfo 4 (1e-10 V^2), the device total skipped
+        shares = contributor_shares(os.path.join(CASES, "noise_summary.txt"))
+        self.assertEqual([group for group, _ in shares[:3]], ["xmlv", "xmfo", "xmv"])
+        self.assertAlmostEqual(shares[0][1], 25 / 30, places=6)
+        self.assertAlmostEqual(shares[2][1], 1 / 30, places=6)
+
+    def test_shares_both_orders(self):
+        small = "onoise_total_n.x.xma.nsg13_hv_pmos_idid = 1e-05"
+        large = "onoise_total_n.x.xmb.nsg13_hv_pmos_idid = 2e-05"
+        for lines in ([small, large], [large, small]):
+            self.assertEqual(contributor_shares(self.write_summary(lines))[0][0], "xmb")
+
+    def test_shares_bad_input(self):
+        with self.assertRaises(MeasureError):
+            contributor_shares(os.path.join(CASES, "no_such_summary.txt"))
+        with self.assertRaises(MeasureError):
+            contributor_shares(self.write_summary(["onoise_total_n.x.xma.nsg13_hv_pmos_idid = 1e-05",
+                                                   "onoise_total_n.x.xmb.nsg13_hv_pmos_idid = ?"]))
+        with self.assertRaises(MeasureError):
+            contributor_shares(self.write_summary(["onoise_total = 1e-05"]))
 
 
 class Fit(unittest.TestCase):

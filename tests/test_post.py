@@ -19,6 +19,8 @@ def run_post(bench, directory):
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
+        if line.startswith("#") or " = " not in line:
+            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return result.returncode, figures
@@ -115,6 +117,15 @@ class CommonModeStep(unittest.TestCase):
         self.assertAlmostEqual(first["cm_step_undershoot_pct"], 0.0, delta=0.1)
         self.assertAlmostEqual(first["cm_step_x_peak_mv"], 30.0, delta=0.1)
         self.assertAlmostEqual(first["cm_step_y_peak_mv"], -10.0, delta=0.1)
+
+    def test_unsettled_step_fails_its_row(self):
+        # a step that still rings at the end reads as the whole 40 us window
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 3e-6, 200e-6)
+            status, figures = run_post("cmfb", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["cm_step_settle_us"], 40.0, delta=0.1)
+        self.assertIn("pm_deg", figures)
 
 
 if __name__ == "__main__":
