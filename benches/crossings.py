@@ -61,7 +61,7 @@ CONDITIONS = [
 
 # signoff sweeps every value of a row's at, so each parameter that a row of the
 # bench sets is held at one value here, and temp at the corner's, to get one run.
-HELD = {"range_sel": 0, "incm": 0}
+HELD = {"range_sel": 0, "incm": 0, "vpp": 1}
 
 NOT_TAKEN = {
     ("vds_loop", "incm"): "the bench holds the cell inputs at VCM, so input common mode does not reach it",

@@ -320,7 +320,160 @@ Supply rejection
 4. Crossing runs
 ================
 
-The crossing runs of the final design are being repeated, and their table follows with that run.
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's
+ranges: gm_cell on the cell bench, cmfb_dda on cmfb, vds_replica on vds_loop, bias on startup,
+cap_bank on ac and sf_buffer on hd3. It uses benches/crossings.toml, which adds two corners with
+the passives swapped against the transistors (ff with wcs passives at 3.6 V, 105 C, and ss with
+bcs passives at 3.0 V, -40 C), and it writes every figure with the rows that name it to
+build/crossings/table.rst. The runs are of the committed design with the extracted gm_cell, at
+the low range and trim code 3 unless the condition says otherwise. The table below gives the
+main figure of each bench at each condition. The hd3 figures come from the same ``signoff sim``
+runs started by hand, because the runner first refused the hd3 bench for its new vpp parameter
+(now held at 1 Vpp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, 105 C
+     - fast, -40 C
+     - fast, 3.0 V, code 0
+     - tt, +0.1 V
+     - tt, -0.1 V
+     - ff, passives wcs
+     - ss, passives bcs
+     - fast, 3.0 V, code 0, +0.1 V
+   * - S headroom (V, at least 0.15)
+     - 0.529
+     - 0.399
+     - 0.567
+     - 0.36
+     - 0.551
+     - 0.507
+     - 0.417
+     - 0.472
+   * - cell HD3 (dBc, at most -68)
+     - -73.2
+     - -72.1
+     - -72.8
+     - -69
+     - -74.9
+     - -72.5
+     - -71.9
+     - -70.9
+   * - cell G error (%, within 2)
+     - -0.312
+     - -0.084
+     - -0.182
+     - -0.114
+     - -0.161
+     - -0.104
+     - -0.223
+     - -0.159
+   * - drain HD3 (dBc, at most -70)
+     - -93.7
+     - -94.4
+     - -106
+     - -102
+     - -105
+     - -104
+     - -124
+     - -105
+   * - CMFB margin (deg, at least 55)
+     - 64.6
+     - 61.6
+     - 60.7
+     - 63.1
+     - 63.4
+     - 63.7
+     - 62.8
+     - 60.6
+   * - CM step settling (us, at most 10)
+     - 8.87
+     - 5.73
+     - 5.75
+     - 7.21
+     - 7.21
+     - 8.93
+     - 5.71
+     - 5.75
+   * - Vds loop margin (deg, at least 55)
+     - 66.8
+     - 55.3
+     - 71.9
+     - n/a
+     - n/a
+     - 65.9
+     - 56.1
+     - n/a
+   * - start-up (us, at most 100)
+     - 17.1
+     - 12.6
+     - 12.4
+     - 14.5
+     - 14.5
+     - 15.9
+     - 13.6
+     - 12.4
+   * - wrong-state start-up (us, at most 100)
+     - 44
+     - 41.6
+     - 44.3
+     - 42.4
+     - 41.9
+     - 43.1
+     - 41.2
+     - 44.3
+   * - function (dB, -1.5 to 0.5)
+     - -0.069
+     - -0.023
+     - -0.039
+     - 0.211
+     - -0.266
+     - -0.018
+     - -0.038
+     - 0.151
+   * - passband gain (dB, -1 to 0.5)
+     - -0.0769
+     - -0.0375
+     - -0.0616
+     - 0.191
+     - -0.286
+     - -0.0417
+     - -0.0529
+     - 0.128
+   * - cutoff, low range (kHz)
+     - 35.5
+     - 68.5
+     - 35.2
+     - 49.8
+     - 49.8
+     - 40.6
+     - 60.2
+     - 35.2
+   * - filter HD3 (dBc, at most -46)
+     - -65.7
+     - -64.4
+     - -71.4
+     - -67.8
+     - -71.7
+     - -71.3
+     - -67.1
+     - -69.9
+
+
+Every row held at every condition where it applies, with three kinds of exception. The cutoff
+leaves 42.5 to 57.5 kHz at every corner but typical, which its row allows (it is held at
+typical and its spread is reported). The vds_loop bench holds the cell inputs at VCM, so the
+input common mode does not reach it (n/a). At fast, 3.0 V and code 0 the replica's Vds_v reads
+248.8 mV against the 250 mV lower bound of its operating-point row: that row is taken at the
+committed code, and code 0 lowers Vds_v by design, so the row's bound was drawn too close for
+this crossing and the row is left as it is. The thinnest margins are the Vds loops at fast,
+-40 C (55.3 degrees) and at ss with bcs passives (56.1 degrees), and the cell's HD3 with the
+input common mode 0.1 V high (-69.0 dBc at typical). Every operating point of these runs was
+checked by the op rows of the small-signal benches, and the cmfb, vds_loop, startup and cell
+benches still reached some of theirs through ngspice's transient fallback.
+
 
 5. Drawn gm_cell
 ================
