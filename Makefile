@@ -4,10 +4,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/railquietfilter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := ac hd3 power startup cmfb
+MAIN_BENCHES := ac hd3 power startup cmfb model
 RULE    := ==========================================================================
 
-.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules clean FORCE
+.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum clean FORCE
 
 all: netlists
 
@@ -56,6 +56,14 @@ nodesets: netlists
 crossings:
 	$(PYTHON) benches/crossings.py
 
+# distortion records through the fitted model with transistor checks,
+# outside CI, written into doc/linearity.rst
+linearity:
+	$(PYTHON) benches/records.py linearity
+
+spectrum:
+	$(PYTHON) benches/records.py spectrum
+
 # Drawn gm_cell, from the Magic script and the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -64,6 +72,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) doc/plot_layout.py build/gm_cell.gds doc/gm_cell_layout.png
+
+# datasheet curves from the bench outputs of the last full sign-off run
+plots: layout
+	$(PYTHON) doc/plot_datasheet.py
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .

@@ -36,5 +36,7 @@ let gain = db(v(outp, outn) / v(inp, inn))
 meas ac gain_db find gain at=1k
 print gain_db
 wrdata ac_gain.txt gain
+let phase = 180 / pi * cph(v(outp, outn) / v(inp, inn))
+wrdata ac_phase.txt phase
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
 from measure.fit import hd3_from_coefficients, odd_coefficients  # noqa: E402
 from measure.noise import contributor_shares, integrated_rms  # noqa: E402
-from measure.response import cutoff, phase_margin, settle_time, worst  # noqa: E402
+from measure.response import cutoff, peaking, phase_margin, settle_time, worst  # noqa: E402
 from measure.spectrum import fundamental, hd3_dbc  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -26,6 +26,7 @@ def table(name, columns=2):
 def ac():
     data = table("ac_gain.txt")
     print(f"fc_khz = {cutoff(data[:, 0], data[:, 1]) / 1e3:.3f}")
+    print(f"peaking_db = {peaking(data[:, 0], data[:, 1]):.4f}")
 
 
 def noise():

@@ -4,12 +4,12 @@
 # ==========================================================================
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
+from measure.deck import committed_code, run_deck  # noqa: E402
 from measure.response import cutoff  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -23,24 +23,8 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
 
-def committed_code():
-    text = open(os.path.join(ROOT, "params", "trim.spice")).read()
-    found = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise MeasureError("params/trim.spice holds no trim_code")
-    return int(found.group(1))
-
-
 def run(name, text):
-    deck = os.path.join(DIRECTORY, f"{name}.sp")
-    with open(deck, "w") as out:
-        out.write(text)
-    environment = dict(os.environ, ROOT=ROOT)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=DIRECTORY, capture_output=True, text=True, env=environment)
-    with open(os.path.join(DIRECTORY, f"{name}.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    run_deck(DIRECTORY, ROOT, name, text)
 
 
 def fixture():
@@ -104,7 +88,7 @@ print g_us > {name}.txt
 
 
 def main():
-    committed = committed_code()
+    committed = committed_code(ROOT)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         cutoff_runs = {code: pool.submit(cutoff_at, code) for code in CODES}
         cell_runs = {code: pool.submit(transconductance_at, code) for code in CODES}

@@ -23,8 +23,12 @@ xcmfbx AVDD AVSS XP XN VCM CMX_DRIVE VBP cmfb_dda
 xcmfby AVDD AVSS YP YN VCM CMY_DRIVE VBP cmfb_dda
 
 * integrating capacitors
-xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=55.2u lu=55.2u wf=50.8u lf=50.8u
-xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=78.8u lu=78.8u wf=72.6u lf=72.6u
+* The fixed units are sized on the node fits of the model bench. X carries
+* about 1.8 pF of cell and grounded capacitance that does not switch, and the
+* cells' 41 ns lag raises Q as the cutoff rises, so the high range wants
+* C1/C2 near 0.48 to stay flat, against 0.54 in the low range.
+xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=58.7u lu=58.7u wf=37u lf=37u
+xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=78.25u lu=78.25u wf=74.4u lf=74.4u
 
 * common-mode poles
 xcxp XP AVSS cap_cmim w=50u l=50u

@@ -37,6 +37,14 @@ def cutoff(frequency, gain_db, drop_db=3.0):
     return crossing
 
 
+def peaking(frequency, gain_db):
+    """Largest rise of the gain above its value at the lowest frequency, in dB."""
+    frequency, (gain_db,) = _check(frequency, gain_db)
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasureError("gain holds nan or inf")
+    return float(np.max(gain_db) - gain_db[0])
+
+
 def phase_margin(frequency, gain_db, phase_deg):
     """Phase margin at the first 0 dB crossing of a loop gain given as T = -A*B.
 

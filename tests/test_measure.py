@@ -13,7 +13,7 @@ from measure import MeasureError
 from measure.__main__ import main
 from measure.fit import hd3_from_coefficients, odd_coefficients, sign_change
 from measure.noise import contributor_shares, integrated_rms
-from measure.response import cutoff, phase_margin, settle_time, worst
+from measure.response import cutoff, peaking, phase_margin, settle_time, worst
 from measure.spectrum import harmonics, hd3_dbc
 from measure.table import read_table
 
@@ -228,6 +228,29 @@ class CommandLine(unittest.TestCase):
     def test_missing_fails(self):
         status, output = run_cli("noise", os.path.join(CASES, "no_such_table.txt"), "--cutoff", "5e4")
         self.assertEqual(status, 1)
+
+
+
+class Peaking(unittest.TestCase):
+    def response(self, quality):
+        frequency = np.geomspace(100, 1e6, 4001)
+        ratio = 1j * frequency / 50e3
+        return frequency, 20 * np.log10(np.abs(1 / (1 + ratio / quality + ratio ** 2)))
+
+    def test_known_peak(self):
+        # a pole pair of Q = 1 peaks by 20 log10(1 / sqrt(0.75)) = 1.249 dB
+        self.assertAlmostEqual(peaking(*self.response(1.0)), 1.249, delta=0.005)
+
+    def test_butterworth_is_flat(self):
+        self.assertLess(peaking(*self.response(2 ** -0.5)), 1e-6)
+
+    def test_garbled(self):
+        frequency, gain = self.response(1.0)
+        gain[10] = np.nan
+        with self.assertRaises(MeasureError):
+            peaking(frequency, gain)
+        with self.assertRaises(MeasureError):
+            peaking(frequency[::-1], gain)
 
 
 if __name__ == "__main__":
