@@ -343,11 +343,12 @@ ranges: gm_cell on the cell bench, cmfb_dda on cmfb, vds_replica on vds_loop, bi
 cap_bank on ac and sf_buffer on hd3. It uses benches/crossings.toml, which adds two corners with
 the passives swapped against the transistors (ff with wcs passives at 3.6 V, 105 C, and ss with
 bcs passives at 3.0 V, -40 C), and it writes every figure with the rows that name it to
-build/crossings/table.rst. The runs are of the committed design with the extracted gm_cell, at
-the low range and trim code 3 unless the condition says otherwise. The table below gives the
-main figure of each bench at each condition. The hd3 figures come from the same ``signoff sim``
-runs started by hand, because the runner first refused the hd3 bench for its new vpp parameter
-(now held at 1 Vpp).
+build/crossings/table.rst. The runs are of the committed design with the extracted gm_cell and
+the resized banks of section 6, at the low range and trim code 3 unless the condition says
+otherwise. All 45 runs completed, in 6,658 s on two cores beside a CI run. The table below gives
+the main figure of each bench at each condition. An earlier set on the previous banks gave the
+same figures within 0.2 us in start-up, 0.002 dB in gain and 0.1 kHz in cutoff, and the same
+digits elsewhere, since every crossing run is in the low range.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +372,14 @@ runs started by hand, because the runner first refused the hd3 bench for its new
      - 0.417
      - 0.472
    * - cell HD3 (dBc, at most -68)
-     - -73.2
-     - -72.1
-     - -72.8
-     - -69
-     - -74.9
-     - -72.5
-     - -71.9
-     - -70.9
+     - -73.16
+     - -72.13
+     - -72.81
+     - -68.95
+     - -74.88
+     - -72.54
+     - -71.93
+     - -70.85
    * - cell G error (%, within 2)
      - -0.312
      - -0.084
@@ -389,23 +390,23 @@ runs started by hand, because the runner first refused the hd3 bench for its new
      - -0.223
      - -0.159
    * - drain HD3 (dBc, at most -70)
-     - -93.7
-     - -94.4
-     - -106
-     - -102
-     - -105
-     - -104
-     - -124
-     - -105
+     - -93.67
+     - -94.42
+     - -106.3
+     - -102.5
+     - -105.4
+     - -104.2
+     - -124.2
+     - -105.2
    * - CMFB margin (deg, at least 55)
-     - 64.6
-     - 61.6
-     - 60.7
-     - 63.1
-     - 63.4
-     - 63.7
-     - 62.8
-     - 60.6
+     - 64.64
+     - 61.61
+     - 60.71
+     - 63.15
+     - 63.36
+     - 63.68
+     - 62.84
+     - 60.62
    * - CM step settling (us, at most 10)
      - 8.87
      - 5.73
@@ -416,68 +417,77 @@ runs started by hand, because the runner first refused the hd3 bench for its new
      - 5.71
      - 5.75
    * - Vds loop margin (deg, at least 55)
-     - 66.8
-     - 55.3
-     - 71.9
+     - 66.83
+     - 55.27
+     - 71.95
      - n/a
      - n/a
-     - 65.9
-     - 56.1
+     - 65.87
+     - 56.07
      - n/a
    * - start-up (us, at most 100)
-     - 17.1
-     - 12.6
-     - 12.4
-     - 14.5
-     - 14.5
-     - 15.9
-     - 13.6
-     - 12.4
+     - 16.94
+     - 12.61
+     - 12.37
+     - 14.39
+     - 14.53
+     - 15.85
+     - 13.64
+     - 12.38
    * - wrong-state start-up (us, at most 100)
-     - 44
-     - 41.6
-     - 44.3
-     - 42.4
-     - 41.9
-     - 43.1
-     - 41.2
-     - 44.3
+     - 44.09
+     - 41.61
+     - 44.34
+     - 42.59
+     - 41.92
+     - 43.12
+     - 41.33
+     - 44.33
    * - function (dB, -1.5 to 0.5)
-     - -0.069
+     - -0.07
      - -0.023
-     - -0.039
+     - -0.04
      - 0.211
-     - -0.266
+     - -0.267
      - -0.018
      - -0.038
-     - 0.151
+     - 0.15
    * - passband gain (dB, -1 to 0.5)
      - -0.0769
      - -0.0375
-     - -0.0616
+     - -0.0617
      - 0.191
      - -0.286
      - -0.0417
      - -0.0529
      - 0.128
+   * - passband peaking (dB, at most 0.1)
+     - 0.0116
+     - 0.0319
+     - 0.0231
+     - 0.0245
+     - 0.0241
+     - 0.0241
+     - 0.024
+     - 0.0234
    * - cutoff, low range (kHz)
-     - 35.5
+     - 35.52
      - 68.5
-     - 35.2
+     - 35.21
      - 49.8
-     - 49.8
-     - 40.6
-     - 60.2
-     - 35.2
+     - 49.78
+     - 40.54
+     - 60.15
+     - 35.22
    * - filter HD3 (dBc, at most -46)
-     - -65.7
-     - -64.4
-     - -71.4
-     - -67.8
-     - -71.7
-     - -71.3
+     - -65.68
+     - -64.41
+     - -71.37
+     - -67.76
+     - -71.68
+     - -71.28
      - -67.1
-     - -69.9
+     - -69.87
 
 
 Every row held at every condition where it applies, with three kinds of exception. The cutoff
@@ -537,3 +547,107 @@ runs the schematic, as the specification asks. The planted layout fault
 (tests/faults/sinks_substrate_tie.patch) moves the sinks' substrate ties 30 um aside, and the
 kit's DRC reports LU.b on every sink NMOS.
 
+
+6. Model
+========
+
+model/railquietfilter.sv is the real-number model of the filter. The model bench
+(benches/model.py) fits its parameters at each corner from block runs on the same netlists as
+the filter, the extracted gm_cell included, writes them into railquietfilter_params.svh in its
+run folder, and runs the model in Icarus against the transistor filter's ac, hd3 and supply decks
+at the same corner. The fits are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - G, a2, a3, a5 and a7 at each trim code
+     - DC transfer of one gm_cell on the bias and replica, outputs held at VCM, fitted over
+       +-1.2 V as the ratio of current to input
+   * - cell lag
+     - ac transconductance of the same cell, phase slope up to 1 MHz
+   * - C1, C2 and node conductances, both ranges
+     - ac admittance of X and of Y, each with every block that loads it, 25 kHz to 400 kHz
+   * - supply currents into X and Y
+     - AVDD at 1 MHz into the same node runs
+   * - buffer gain, level shift and supply gain
+     - the two source followers with their sampling loads
+
+The figures of the fitted model are given in the table below, from ``signoff sim
+signoff/railquietfilter.toml model`` of the committed sources (run R2 of the README), with the
+transistor figures of the same runs (extracted gm_cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Model
+     - Transistors
+   * - cutoff, low range
+     - tt, slow, fast
+     - 49.87, 60.02, 41.16 kHz
+     - 49.79, 59.87, 41.05 kHz
+   * - cutoff, high range
+     - tt, slow, fast
+     - 199.21, 237.93, 165.19 kHz
+     - 199.01, 238.73, 164.58 kHz
+   * - HD3, 1 Vpp, 10 kHz, low range
+     - tt, slow, fast
+     - -69.85, -63.71, -70.93 dBc
+     - -70.03, -64.26, -70.22 dBc
+   * - supply rejection at 1 MHz, low range
+     - tt, 5 samples
+     - 65.9 to 79.4 dB
+     - 68.5 to 74.3 dB
+   * - supply rejection at 1 MHz, high range
+     - tt, 5 samples
+     - 50.4 to 59.6 dB
+     - 52.1 to 61.2 dB
+
+The mismatch of a sample is drawn anew in every deck, so the block runs and the whole filter of
+one sample hold different draws. The model's supply rejection therefore agrees with the
+transistors' in spread and not sample by sample.
+
+Cells without their lag
+   The first model took G from the DC transfer and C1 and C2 from the node admittance alone. Its
+   cutoffs were 1.5% low in the low range and 4.8% low in the high range. The cells have an
+   excess phase of about 41 ns (cascode and booster poles near 4 MHz), and in GI and GFB it
+   raises the loop's Q and with it the -3 dB point, more so as the cutoff rises. Each cell of
+   the model now has a first-order lag fitted from the cell's own ac run. GQ's lag appears in
+   the X admittance as a capacitance of -G times the lag, so that amount is added back to C1.
+   The worst cutoff error over the three corners fell to 0.31%, and is 0.37% in R2.
+
+Cubic too short for large swings
+   The first fit was a cubic over +-0.5 V, the input cell's swing at 1 Vpp output. It matched
+   HD3 at 1 Vpp within 0.64 dB at every corner, but at 2 Vpp the model read 9 dB below the
+   transistors, because the cell's transfer bends much faster beyond 0.75 V. A plain odd fit to
+   the seventh order over +-1.2 V followed the large swings and lost 2.2 to 2.4 dB at 1 Vpp at
+   slow and fast, because a least-squares fit of the current gives the small inputs little
+   weight. The fit now takes the ratio of current to input, G (1 + a2 x + a3 x^2 + a5 x^4 +
+   a7 x^6), over +-1.2 V, which holds every swing to the same relative error. HD3 at 1 Vpp is
+   within 0.71 dB at every corner (R2), and the long records compare the larger
+   swings with the transistors (railquietfilter linearity records, section 2).
+
+Tone grid missing the crossing
+   The model's cutoff is interpolated on tones from 0.6 to 1.6 times the fitted estimate. With
+   the crossing below the grid, the interpolation ran between the reference tone and the first
+   grid tone and returned a wrong figure without an error. The unit test with doubled
+   capacitors showed it, and the measurement now fails when the crossing is outside the grid.
+
+High range peaking
+   The model fit showed C1 at 6.57 pF against C2 at 9.55 pF in the high range (C1/C2 of 0.69),
+   where the low range has 20.35 and 37.57 pF (0.54). About 1.8 pF of cell gate, grounded and
+   wiring capacitance at X does not switch with RANGE, and the fixed units had been sized to
+   put the cutoff ratio at 4 without holding the ratio of C1 to C2. The transistor filter
+   peaked by 0.49 dB at 95 kHz in the high range at typical (0.44 to 0.56 dB over the corners),
+   which is not a Butterworth response, and the model gave the same 0.51 dB. From the model's
+   equations with the fitted lag, a flat high range needs C1/C2 near 0.48. The fixed unit of the
+   X bank was cut from 50.8 to 37 um square and its switched units raised from 55.2 to 58.7 um,
+   and the Y bank moved from 72.6 and 78.8 um to 74.4 and 78.25 um, so the low range kept its
+   capacitance. The node runs then gave 20.33 and 37.57 pF low and 4.75 and 9.94 pF high, and the
+   transistor ac at typical gives 49.79 and 199.01 kHz with no peaking above 0.01 dB in the high
+   range and 0.024 dB in the low range. The passband_peaking row holds it below 0.1 dB in both
+   ranges at both temperature ends of every corner. The ac tables of the full run (R1) give
+   0.032 dB at worst (fast, low range, -40 C) and 0.043 dB over the mismatch samples.

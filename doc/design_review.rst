@@ -13,8 +13,8 @@ The plan was read against the specification before the first circuit, and each f
 worked through a concrete case at the corner where it bites. The table gives the failing case, its
 severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
 come from the first round, and D1 from a second reading of the operating point. Their figures are
-estimates worked from the plan, not simulation results. Findings T1 to T9 come from a review of
-the filter at typical and of its first corner runs, and their figures are simulation results.
+estimates worked from the plan, not simulation results. Findings T1 to T10 come from a review of
+the filter at typical, of its first corner runs and of the model's fit, and their figures are simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +91,9 @@ the filter at typical and of its first corner runs, and their figures are simula
      - medium
      - A model whose C1 and C2 come from the banks alone misses about 0.22 pF at X, so its
        high-range cutoff is 5.5% off.
-     - C1 and C2 are fitted from ac runs of each integrator node with every block that loads it.
-     - model_cutoff row (not built yet, listed as pending)
+     - C1 and C2 are fitted from ac runs of each integrator node with every block that loads it,
+       and each cell's lag from its own ac run, which the node runs alone did not hold.
+     - model_cutoff row at every corner, both ranges, planted fault bank_wiring
    * - R10
      - medium
      - An input common mode 0.1 V off VCM moved G by about 6% through the floating CSC Vds, which
@@ -166,3 +167,11 @@ the filter at typical and of its first corner runs, and their figures are simula
        against the ideal-drain twin.
      - The schematic and the twin carry the units.
      - cell_g_error row of signoff/gm_cell.toml on the extracted cell
+   * - T10
+     - medium
+     - The model's node fits put C1/C2 at 0.69 in the high range against 0.54 in the low range,
+       and the high range peaked by 0.49 dB at 95 kHz at typical, which is not a Butterworth
+       response. The X capacitance that does not switch and the cells' 41 ns lag raise Q.
+     - Both banks resized on the node fits, C1/C2 near 0.48 in the high range. Below 0.03 dB of
+       peaking in both ranges at every corner.
+     - passband_peaking row at both temperature ends of every corner, model_cutoff row

@@ -1,0 +1,1337 @@
+.. ==========================================================================
+.. datasheet.rst  railquietfilter anti-alias filter datasheet
+.. ==========================================================================
+
+===========================
+railquietfilter datasheet
+===========================
+
+1. Description
+==============
+
+railquietfilter is a fully differential second-order Butterworth low-pass filter for the input of
+a SAR ADC on IHP SG13G2. Its cutoff is 50 kHz or 200 kHz, selected by the RANGE pin, and a 3-bit
+static trim code scales it in steps of about 4%. It runs from one analog supply of 3.0 to 3.6 V
+over -40 to 105 C, draws 1.98 mW at typical, and holds its third harmonic below -64 dBc at 1 Vpp
+differential output at every corner. The filter has no clock.
+
+Each of the four transconductors is linearised by third-order cancellation between two triode
+PMOS pairs in parallel, one voltage-biased with its sources on AVDD (VSC) and one current-biased
+on a tail (CSC). Their mobility-reduction terms curve in opposite directions, following the paper
+on third-order cancellation in triode transconductors, section 2. Every drain of both pairs is
+held by a regulated cascode, so the triode Vds stays fixed while the signal swings.
+
+The filter is a two-integrator loop of four equal gm_cell instances (GIN, GQ, GI and GFB) with
+a CMFB amplifier on each integrator node pair and a PMOS source follower on each output.
+
+::
+
+                +-------+   X    +------+   Y    +--------+
+     INP/INN -->|  GIN  |---+--->|  GI  |---+--->| buffer |--> OUTP/OUTN
+                +-------+   |    +------+   |    +--------+
+                     +------+-----+         |
+                     |  GQ  | C1  |<--------+---- GFB (Y back to X)
+                     +------+-----+         |
+                  CMFB X senses X        C2, CMFB Y senses Y
+     IBIAS --> bias --> VCM, buffer and CMFB biases
+     TRIM[2:0] --> Vds replica --> Vds references of every gm_cell
+     RANGE --> C1 and C2 banks, 4 units or 1 unit
+
+With the transconductance G of each cell and the capacitance C1 at X and C2 at Y, the transfer
+function is
+
+.. math::
+
+   H(s) = \frac{G^2}{s^2 C_1 C_2 + s G C_2 + G^2}, \qquad
+   \omega_0 = \frac{G}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{C_1 / C_2}
+
+so C2 = 2 C1 gives the Butterworth Q of 0.707, and equal cells give a DC gain of 1. RANGE
+switches both banks between four units and one, which moves the cutoff by a factor of 4 at equal
+G. The trim scales the Vds references of every cell together, and with them G and both cutoffs.
+At the committed trim code and at typical, G is 8.26 uS, the half-difference of the two output
+currents fitted by the model bench (R2 of section 4.1). The trim bench prints the slope of the
+current into OUTP alone, which reads 8.55 uS at the same point.
+A real-number SystemVerilog model of the filter, fitted from the transistor blocks at each corner,
+is provided for system simulation (section 8).
+
+2. Pins
+=======
+
+The IP has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Pin
+     - Type
+     - Function
+   * - AVDD
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - AVSS
+     - ground
+     - analog ground
+   * - INP, INN
+     - analog input
+     - differential input, common mode at VCM
+   * - OUTP, OUTN
+     - analog output
+     - differential output from the source followers, for the ADC's sampling capacitor
+   * - VCM
+     - analog output
+     - common-mode reference for the driving stage
+   * - IBIAS
+     - bias input
+     - 10 uA drawn out of the pin by an external current sink
+   * - RANGE
+     - static input, AVDD level
+     - 0 for the 50 kHz range, 1 for the 200 kHz range
+   * - TRIM2, TRIM1, TRIM0
+     - static input, AVDD level
+     - cutoff trim code, TRIM2 the most significant bit
+
+3. Operating conditions
+=======================
+
+The IP is specified for the conditions below, and every testbench of section 4 runs within them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - supply voltage, AVDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - temperature
+     - -40
+     - 27
+     - 105
+     - C
+     -
+   * - bias current drawn from IBIAS
+     -
+     - 10
+     -
+     - uA
+     - not characterised at other values
+   * - input common mode less VCM
+     - -0.1
+     - 0
+     - 0.1
+     - V
+     -
+   * - differential output swing
+     -
+     - 1
+     -
+     - Vpp
+     - HD3 at 2 and 3 Vpp in section 5
+   * - source resistance, each input
+     -
+     - 1
+     -
+     - kOhm
+     - to an ideal source
+   * - load, each output
+     -
+     - 2
+     -
+     - pF
+     - behind 100 Ohm
+   * - RANGE, TRIM2, TRIM1, TRIM0 levels
+     - 0
+     -
+     - AVDD
+     - V
+     - static, through 1 kOhm
+   * - trim code, TRIM[2:0]
+     -
+     - 3
+     -
+     -
+     - committed code, 011
+
+4. Electrical characteristics
+=============================
+
+4.1 Conditions and runs
+-----------------------
+
+Every figure in this section is taken at trim code 3 and at the corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 18 30
+
+   * - Corner
+     - Process
+     - AVDD (V)
+     - Temperature (C)
+     - Passives
+     - Temperature ends
+   * - tt
+     - tt
+     - 3.3
+     - 27
+     - typical
+     - -40 and 105 where a row asks
+   * - slow
+     - ss
+     - 3.0
+     - -40
+     - wcs
+     - -40 and 105 where a row asks
+   * - fast
+     - ff
+     - 3.6
+     - 105
+     - bcs
+     - -40 and 105 where a row asks
+
+The figures come from the four runs in the table below, all of the circuits that this datasheet
+describes, with the resized capacitor banks of section 6.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Run
+     - Command
+     - Netlist
+     - Verdict
+   * - R1
+     - ``signoff run signoff/railquietfilter.toml``
+     - filter with the extracted gm_cell, other blocks on schematic
+     - SIGNOFF OPEN
+   * - R2
+     - ``signoff sim signoff/railquietfilter.toml model``
+     - model fitted from the blocks with the extracted gm_cell, against the same filter
+     - not a sign-off
+   * - R3
+     - ``signoff run signoff/gm_cell.toml``
+     - drawn gm_cell, build/gm_cell.gds
+     - SIGNOFF PASS
+   * - R4
+     - ``.ci/run`` on a clean clone, both configurations, 1,384 s
+     - as R1, R2 and R3
+     - SIGNOFF OPEN and SIGNOFF PASS
+
+In R1 the filter runs with the extracted gm_cell (C-only extraction of layout/gm_cell.tcl), and
+every other block (bias, vds_replica, cmfb_dda, cap_bank, sf_buffer) runs on its schematic. The
+noise bench runs the whole filter on its schematic, as the specification asks. The vds_loop bench
+opens the booster loops of the schematic gm_cell core, with the drawn drain wiring added as lumped
+capacitance and extracted cells as its loads. The pre-study sweeps the schematic devices alone.
+R2 runs the model bench alone at tt, slow and fast and at five mismatch samples at tt. Every
+transistor figure is taken from R1 and every model figure from R2. The Source column of each table
+names the run and the netlist that give the figure.
+
+Where a row runs several conditions at one corner (both ranges, both temperature ends, both
+input common modes or the mismatch samples), the corner columns give the worst of them. The
+margin is the distance of the worst figure over all corners from the limit, in the row's unit,
+with the condition where it occurs. A negative margin is a missed limit.
+
+4.2 Specification rows
+----------------------
+
+The rows of the specification are given in the table below. A stretch row gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 9 9 9 20 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Margin
+     - Source
+   * - ``hd3``, 1 Vpp, 10 kHz, low range (dBc)
+     - at most -46
+     - -70.0
+     - -64.3
+     - -70.2
+     - 18.3 (slow, -40 C)
+     - R1, extracted gm_cell
+   * - ``hd3_gain_over_csc``, below the CSC-only filter (dB)
+     - at least 6
+     - 17.0
+     - not run
+     - not run
+     - 11.0 (tt, 27 C)
+     - R1, extracted gm_cell, CSC-only twin on schematic
+   * - ``hd3_stretch`` (dBc)
+     - at most -55 (stretch)
+     - -70.0
+     - -64.3
+     - -70.2
+     - 9.3 (slow, -40 C)
+     - R1, extracted gm_cell
+   * - ``supply_rejection`` at 1 MHz, worst of 20 samples (dB)
+     - at least 40
+     - 44.8
+     - not run
+     - not run
+     - 4.8 (tt, high range, sample 14)
+     - R1, extracted gm_cell
+   * - ``supply_rejection_stretch`` (dB)
+     - at least 50 (stretch)
+     - 44.8
+     - not run
+     - not run
+     - -5.2 (tt, high range, sample 14), missed
+     - R1, extracted gm_cell
+   * - ``cutoff_low`` (kHz)
+     - 42.5 to 57.5
+     - 49.8
+     - not run
+     - not run
+     - 7.3 (tt, 27 C)
+     - R1, extracted gm_cell
+   * - ``cutoff_high`` (kHz)
+     - 170 to 230
+     - 199.0
+     - not run
+     - not run
+     - 29.0 (tt, 27 C)
+     - R1, extracted gm_cell
+   * - ``cutoff_low_spread`` at -40 C and 105 C (kHz)
+     - no limit
+     - 64.3 and 38.4
+     - 59.9 and 35.5
+     - 68.5 and 41.1
+     - no limit
+     - R1, extracted gm_cell
+   * - ``cutoff_high_spread`` at -40 C and 105 C (kHz)
+     - no limit
+     - 256.9 and 153.5
+     - 238.7 and 141.6
+     - 274.5 and 164.6
+     - no limit
+     - R1, extracted gm_cell
+   * - passband peaking, low range, over 27 C and both temperature ends (dB)
+     - no row in R1
+     - 0.026
+     - 0.019
+     - 0.032
+     - not judged
+     - R1 ac tables, extracted gm_cell
+   * - passband peaking, high range, over 27 C and both temperature ends (dB)
+     - no row in R1
+     - 0.0004
+     - none
+     - 0.007
+     - not judged
+     - R1 ac tables, extracted gm_cell
+   * - ``passband_gain`` at 1 kHz, both ranges (dB)
+     - -1 to 0.5
+     - -0.046
+     - not run
+     - not run
+     - 0.546 (tt, low range)
+     - R1, extracted gm_cell
+   * - ``noise``, 1 kHz to cutoff, low range (uVrms)
+     - at most 150
+     - not judged
+     - 120.1 at 105 C
+     - not judged
+     - 29.9 (slow, 105 C)
+     - R1, schematic
+   * - ``power``, both ranges (mW)
+     - at most 2.4
+     - 1.98
+     - not run
+     - not run
+     - 0.42 (tt, 27 C)
+     - R1, extracted gm_cell
+   * - ``cmfb_pm``, both loops, both ranges (deg)
+     - at least 55
+     - 63.1
+     - 65.1
+     - 60.2
+     - 5.2 (fast, high range)
+     - R1, extracted gm_cell
+   * - ``vds_loop_pm``, replica and cell boosters (deg)
+     - at least 55
+     - 61.0
+     - 58.6
+     - 65.9
+     - 3.6 (slow, CSC booster loop)
+     - R1, schematic core, loops opened
+   * - ``startup``, both ranges (us)
+     - at most 100
+     - 14.5
+     - 18.7
+     - 12.3
+     - 81.3 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``function``, 10 kHz gain after start-up (dB)
+     - -1.5 to 0.5
+     - -0.026
+     - -0.038
+     - -0.015
+     - 0.515 (fast, low range)
+     - R1, extracted gm_cell
+   * - ``model_cutoff``, both ranges (%)
+     - at most 5
+     - 0.173
+     - 0.337
+     - 0.374
+     - 4.626 (fast, high range)
+     - R2, model against the extracted gm_cell filter
+
+The passband peaking is the largest rise of the differential gain above its value at 100 Hz, read
+from the ac tables of R1 at each corner and at both of its temperature ends. The high range is
+flat, with at most 0.007 dB at fast and none at slow, and the low range rises by at most 0.032 dB
+below 20 kHz. The banks that this datasheet describes replaced banks whose high range peaked by
+0.49 dB at 95 kHz at typical, which is not a Butterworth response (railquietfilter design notes,
+section 6). The project row ``passband_peaking`` (at most 0.1 dB, both ranges, both temperature
+ends) holds this in R4, with 0.032 dB at worst. R4 repeated every other figure of R1 and R2 to the
+printed digit.
+
+The noise bench also runs at the other corners for its operating-point rows, and the same
+integration gives 96.3 uVrms at tt, 74.4 uVrms at slow, -40 C, and 128.2 uVrms at fast
+(R1, schematic). The fast corner is thus the noisiest that R1 simulated, 21.8 uVrms under the limit,
+although the row is judged at slow, 105 C only. At typical the supply current is 601 uA in both
+ranges (power bench, R1). At the fast corner the replica loop of the vds_loop bench prints
+427.3 degrees, a margin that has wrapped past a full turn because the self-biased current loop of
+the replica has a right-half-plane pole. The replica's closed loop settles in the startup bench at
+every corner, from the supply ramp and from both wrong states (railquietfilter design notes,
+section 3).
+
+4.3 Project rows
+----------------
+
+The project's own rows hold the checks of the design review and the figures that the design
+notes rely on. They are given in the table below, all from R1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 9 9 9 20 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Margin
+     - Source
+   * - ``hd3_temperature_ends``, at -40 C and 105 C (dBc)
+     - at most -46
+     - -64.9
+     - -64.3
+     - -64.4
+     - 18.3 (slow, -40 C)
+     - R1, extracted gm_cell
+   * - ``prestudy_vsc_a3_sign``, at -40 C and 105 C
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - met in every run
+     - R1, schematic devices
+   * - ``prestudy_csc_a3_sign``, at -40 C and 105 C
+     - at most -1
+     - -1
+     - -1
+     - -1
+     - met in every run
+     - R1, schematic devices
+   * - ``prestudy_sign_change_margin``, at -40 C and 105 C
+     - at least 1.15
+     - 1.25
+     - 1.26
+     - 1.22
+     - 0.07 (fast, -40 C)
+     - R1, schematic devices
+   * - ``cell_hd3``, gm_cell DC transfer (dBc)
+     - at most -68
+     - -67.8
+     - -67.1
+     - -66.9
+     - -1.1 (fast, -40 C, input +0.1 V), missed
+     - R1, extracted gm_cell
+   * - ``cell_drain_hd3`` (dBc)
+     - at most -70
+     - -96.7
+     - -87.4
+     - -94.4
+     - 17.4 (slow, -40 C, input on VCM)
+     - R1, extracted gm_cell
+   * - ``cell_g_error`` (%)
+     - -2 to 2
+     - -0.14
+     - -0.31
+     - -0.10
+     - 1.69 (slow, 105 C, input on VCM)
+     - R1, extracted gm_cell
+   * - ``cell_csc_current_bias`` (%)
+     - at most 5
+     - 0.96
+     - 1.04
+     - 0.92
+     - 3.96 (slow, -40 C, input +0.1 V)
+     - R1, extracted gm_cell
+   * - ``cell_s_headroom`` (V)
+     - at least 0.15
+     - 0.29
+     - 0.29
+     - 0.30
+     - 0.14 (slow, -40 C, input +0.1 V)
+     - R1, extracted gm_cell
+   * - ``cmfb_step_settle`` (us)
+     - at most 10
+     - 7.2
+     - 8.8
+     - 5.8
+     - 1.2 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``cmfb_step_undershoot`` (%)
+     - at most 20
+     - 0.005
+     - 0.092
+     - 0.000
+     - 19.91 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``startup_wrong_state`` (us)
+     - at most 100
+     - 42.4
+     - 48.9
+     - 44.6
+     - 51.2 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``trim_code``, committed less searched
+     - 0
+     - 0
+     - not run
+     - not run
+     - met
+     - R1, extracted gm_cell
+   * - ``trim_span`` (%)
+     - at least 12
+     - 12.3
+     - not run
+     - not run
+     - 0.3 (tt, 27 C)
+     - R1, extracted gm_cell
+   * - ``trim_step`` (%)
+     - at most 4
+     - 4.67
+     - not run
+     - not run
+     - -0.67 (tt, code 0 to 1), missed
+     - R1, extracted gm_cell
+   * - ``op_ac_x_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.46
+     - 0.33
+     - 49.54 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_ac_y_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.45
+     - 0.33
+     - 49.55 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_ac_cmfb_x`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_ac_cmfb_y`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``op_supply_x_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.46
+     - 0.33
+     - 49.54 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_supply_y_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.45
+     - 0.33
+     - 49.55 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_supply_cmfb_x`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_supply_cmfb_y`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``op_noise_x_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.51
+     - 0.33
+     - 49.49 (slow, -40 C)
+     - R1, schematic
+   * - ``op_noise_y_cm`` (mV)
+     - -50 to 50
+     - 0.42
+     - 0.51
+     - 0.33
+     - 49.49 (slow, -40 C)
+     - R1, schematic
+   * - ``op_noise_cmfb_x`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, -40 C)
+     - R1, schematic
+   * - ``op_noise_cmfb_y`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, -40 C)
+     - R1, schematic
+   * - ``op_cmfb_x_cm`` (mV)
+     - -50 to 50
+     - 8.00
+     - 23.58
+     - 0.33
+     - 26.42 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``op_cmfb_y_cm`` (mV)
+     - -50 to 50
+     - 9.03
+     - 27.61
+     - 0.33
+     - 22.39 (slow, high range)
+     - R1, extracted gm_cell
+   * - ``op_cmfb_cmfb_x`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_cmfb_cmfb_y`` (V)
+     - 0.6 to 1.6
+     - 1.14
+     - 1.23
+     - 1.03
+     - 0.37 (slow, low range)
+     - R1, extracted gm_cell
+   * - ``op_vds_loop_vds_v``, replica (mV)
+     - 250 to 420
+     - 310
+     - 335
+     - 287
+     - 37 (fast)
+     - R1, schematic core, loops opened
+   * - ``op_vds_loop_cell_vds_v``, cell under test (mV)
+     - 250 to 420
+     - 312
+     - 337
+     - 290
+     - 40 (fast)
+     - R1, schematic core, loops opened
+   * - ``hd3_mismatch``, 10 samples (dBc)
+     - at most -46
+     - -53.7
+     - not run
+     - not run
+     - 7.7 (sample 10)
+     - R1, extracted gm_cell
+   * - ``output_cm_mismatch``, 20 samples a range (mV)
+     - -50 to 50
+     - 4.2
+     - not run
+     - not run
+     - 45.8 (sample 10, both ranges)
+     - R1, extracted gm_cell
+   * - ``output_offset_mismatch``, 20 samples a range (mV)
+     - -10 to 10
+     - 16.2
+     - not run
+     - not run
+     - -6.2 (sample 13, both ranges), missed
+     - R1, extracted gm_cell
+   * - ``hd3_swing`` at 2 Vpp (dBc)
+     - no limit
+     - -49.0
+     - -45.8
+     - -51.6
+     - no limit
+     - R1, extracted gm_cell
+   * - ``hd3_swing`` at 3 Vpp (dBc)
+     - no limit
+     - -37.1
+     - -33.1
+     - -38.9
+     - no limit
+     - R1, extracted gm_cell
+   * - ``noise_largest_share``, VSC devices (%)
+     - no limit
+     - not run
+     - 52.2 at 105 C
+     - not run
+     - no limit
+     - R1, schematic
+   * - ``noise_second_share``, boosters (%)
+     - no limit
+     - not run
+     - 14.3 at 105 C
+     - not run
+     - no limit
+     - R1, schematic
+   * - ``noise_third_share``, booster loads (%)
+     - no limit
+     - not run
+     - 12.8 at 105 C
+     - not run
+     - no limit
+     - R1, schematic
+
+Three project rows miss their limits: ``cell_hd3``, ``trim_step`` and ``output_offset_mismatch``.
+Each stands on the pending list after the attempts recorded in the railquietfilter design notes,
+section 3, and section 9 gives the reasons. The filter's HD3 holds with 18.3 dB of margin at every
+corner and with 7.7 dB under mismatch, so the missed cell budget does not bring the filter near
+its limit.
+
+4.4 Model rows
+--------------
+
+The model of section 8 is judged against the transistor filter by the specification's
+``model_cutoff`` row and described by the project's model rows. Every model figure below is from
+R2, and every transistor figure from R1. The model bench of R2 runs its own transistor decks of
+the filter beside the model, and they gave the same cutoffs, HD3 and supply rejection as R1 to the
+printed digits. R1 ran the model bench as well, with an earlier version of the fit, and its model
+figures are not used.
+
+The cutoffs of the model and of the transistors at each corner and range are given in the table
+below. The error is the model's cutoff less the transistors', over the transistors', and the
+margin is the distance of its magnitude from the 5 % limit of ``model_cutoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 22 14 22
+
+   * - Corner
+     - Range
+     - Model, R2 (kHz)
+     - Transistors, R1 (kHz)
+     - Error (%)
+     - Margin against 5 % (%)
+   * - tt
+     - low
+     - 49.874
+     - 49.788
+     - 0.173
+     - 4.827
+   * - tt
+     - high
+     - 199.214
+     - 199.011
+     - 0.102
+     - 4.898
+   * - slow
+     - low
+     - 60.021
+     - 59.868
+     - 0.256
+     - 4.744
+   * - slow
+     - high
+     - 237.926
+     - 238.730
+     - -0.337
+     - 4.663
+   * - fast
+     - low
+     - 41.164
+     - 41.053
+     - 0.272
+     - 4.728
+   * - fast
+     - high
+     - 165.192
+     - 164.577
+     - 0.374
+     - 4.626
+
+The row is met with 4.626 % of margin at fast in the high range. The row is judged at the three
+corners only. Over the five mismatch samples at tt the model's cutoffs differ from those of the
+bench's own transistor decks by up to 2.27 % (tt_sample_2, high range), for the reason given with
+the supply rejection below.
+
+The HD3 at 1 Vpp differential output, 10 kHz, low range, is given in the table below for the
+model (row ``model_hd3``) and for the transistors (row ``hd3``), with the difference (row
+``model_hd3_difference``). The model is driven with 0.51 V peak of differential input, and its
+output came out at 1.014 to 1.016 Vpp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Model, R2 (dBc)
+     - Transistors, R1 (dBc)
+     - Model less transistors (dB)
+   * - tt
+     - -69.85
+     - -70.03
+     - +0.18
+   * - slow
+     - -63.71
+     - -64.26
+     - +0.54
+   * - fast
+     - -70.93
+     - -70.22
+     - -0.71
+
+The supply rejection at 1 MHz of the first five mismatch samples at tt is given in the table below,
+for the model (rows ``model_supply_rejection_low`` and ``model_supply_rejection_high``) and for the
+transistors (rows ``supply_rejection`` of R1 and ``model_bench_supply_rejection_low`` and
+``model_bench_supply_rejection_high`` of R2, which agree).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Sample
+     - Model, low range (dB)
+     - Transistors, low range (dB)
+     - Model, high range (dB)
+     - Transistors, high range (dB)
+   * - 1
+     - 66.9
+     - 74.3
+     - 53.0
+     - 52.1
+   * - 2
+     - 68.9
+     - 70.9
+     - 51.8
+     - 53.1
+   * - 3
+     - 66.2
+     - 71.3
+     - 50.6
+     - 61.2
+   * - 4
+     - 65.9
+     - 71.1
+     - 50.4
+     - 60.7
+   * - 5
+     - 79.4
+     - 68.5
+     - 59.6
+     - 54.0
+   * - worst of 5
+     - 65.9
+     - 68.5
+     - 50.4
+     - 52.1
+
+The mismatch of a sample is drawn anew in every deck, so the single cell and the nodes that the
+model is fitted from and the whole transistor filter of the same sample hold different draws, and
+the two agree in spread and not sample by sample. The model's worst of five lies 2.6 dB below the
+transistors' in the low range and 1.7 dB below in the high range, so it errs on the pessimistic
+side.
+
+5. Typical curves
+=================
+
+The curves below are drawn by ``python3 doc/plot_datasheet.py`` from the run folders of R1, and
+each plot's title names its run and netlist.
+
+.. figure:: frequency_response.png
+
+   Figure 1. Differential gain and phase, both ranges, at tt, slow and fast, extracted gm_cell,
+   ac bench of R1. The cutoff of each curve is marked and given in its legend.
+
+.. figure:: hd3_swing.png
+
+   Figure 2. HD3 at 10 kHz against differential output swing, low range, at tt, slow and fast,
+   extracted gm_cell, hd3 bench of R1 (rows ``hd3`` and ``hd3_swing``). The specification's
+   limit applies at 1 Vpp.
+
+.. figure:: noise_density.png
+
+   Figure 3. Differential output noise density, low range, slow at 105 C, schematic, noise bench
+   of R1. The shaded band is the integration band of the ``noise`` row.
+
+.. figure:: supply_rejection.png
+
+   Figure 4. Passband gain over the AVDD-to-differential-output gain against frequency for the 20
+   mismatch samples of each range at tt, extracted gm_cell, supply bench of R1. The worst sample
+   of each range is marked, and the row is judged at 1 MHz.
+
+At 2 Vpp the HD3 is -45.8 dBc at slow and -49.0 dBc at typical, and at 3 Vpp it reaches
+-33.1 dBc at slow (R1).
+
+6. Application notes
+====================
+
+6.1 Source impedance
+--------------------
+
+Every figure of section 4 is taken with 1 kOhm in series with each input, driven from an ideal
+source around VCM. The inputs are the gates of the input gm_cell, with 42 to 44 fF of extracted
+wiring on each (railquietfilter design notes, section 5), so the source impedance sees a small
+capacitive load and draws no DC current. A higher source impedance has not been characterised.
+
+6.2 VCM and IBIAS
+-----------------
+
+VCM is the common-mode reference for the driving stage. It is a PMOS diode drop below AVDD,
+decoupled to AVDD inside the IP, and it lies 1.74 to 2.08 V below AVDD over the corners and both
+temperature ends (1.90 V at typical, railquietfilter design notes, section 1).
+Because VCM follows AVDD, the driving stage must take its common mode from the VCM pin and not
+from a ground-referred voltage. VCM must drive only high-impedance inputs, since its load current
+has not been characterised.
+
+The input common mode must stay within 0.1 V of VCM. The crossing runs at typical with the input
+common mode 0.1 V high and 0.1 V low give the figures below (railquietfilter design notes,
+section 4, extracted gm_cell). They were made before the capacitor banks were resized, so the
+passband gain and filter HD3 are of the earlier banks. The cell figures do not involve the banks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - +0.1 V
+     - -0.1 V
+   * - passband gain, earlier banks (dB)
+     - -1 to 0.5
+     - 0.191
+     - -0.286
+   * - filter HD3, 1 Vpp, earlier banks (dBc)
+     - at most -46
+     - -67.8
+     - -71.7
+   * - cell HD3 (dBc)
+     - at most -68
+     - -69.0
+     - -74.9
+   * - S headroom of the CSC tail (V)
+     - at least 0.15
+     - 0.36
+     - 0.551
+
+IBIAS must be fed by an external current sink that draws 10 uA out of the pin, which is a PMOS
+diode to AVDD. Every bias current of the IP is a copy of it, and the Vds references of the
+triode pairs are made from a trimmed copy through an rppd unit. The cutoff therefore follows
+IBIAS, close to proportionally, since it follows the trimmed current to the power 1.046
+(railquietfilter design notes, section 3). The sensitivity to IBIAS itself has not been
+simulated.
+
+6.3 Driving the SAR's sampling capacitor
+----------------------------------------
+
+Each output is a PMOS source follower with its well on its source. Every bench loads each
+output with 2 pF behind 100 Ohm, which stands for the ADC's sampling capacitor behind its
+switch. The output common mode lies above VCM by 0.81 V at typical, 0.91 V at slow and 0.68 V
+at fast (operating point of the ac bench, R1). The ADC's input range must therefore include
+VCM plus 0.68 to 0.91 V, with each output swinging 0.5 Vpp around it at 1 Vpp differential. The
+charge kick of a switching sampling capacitor and the output's recovery from it have not been
+simulated, so the ADC's acquisition time must be checked against the follower in the system
+simulation.
+
+6.4 RANGE and TRIM pins
+-----------------------
+
+RANGE selects the cutoff. At 0 every unit of both capacitor banks is connected (50 kHz), and at
+1 only the fixed unit remains and the idle units are parked on VCM (200 kHz). The C1 bank has
+switched units of 58.7 um square and a fixed unit of 37 um square, and the C2 bank has switched
+units of 78.25 um square and a fixed unit of 74.4 um square. With the capacitance at X and Y that
+does not switch, this sets C1/C2 to 0.54 in the low range and 0.48 in the high range (model fit
+of R2 at tt), where the cells' lag would otherwise raise Q and peak the response (railquietfilter
+design notes, section 6). The two cutoffs are 49.8 and 199.0 kHz at typical (R1), a ratio of 4.0,
+and both ranges draw the same power.
+
+TRIM2 to TRIM0 form a binary code that scales the Vds references of all four cells, and with
+them G and both cutoffs. Code 3 (011) is committed, every figure of section 4 is taken at it,
+and the code is held at every corner. The trim does not correct the spread over process and
+temperature (section 4.2), which is 35.5 to 68.5 kHz in the low range at code 3. The code and
+the low-range cutoff at typical, 27 C, are given in the table below (trim bench, R1, extracted
+gm_cell).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Code
+     - TRIM[2:0]
+     - G (uS)
+     - Cutoff, low range (kHz)
+   * - 0
+     - 000
+     - 7.50
+     - 43.761
+   * - 1
+     - 001
+     - 7.85
+     - 45.803
+   * - 2
+     - 010
+     - 8.20
+     - 47.852
+   * - 3
+     - 011
+     - 8.55
+     - 49.894
+   * - 4
+     - 100
+     - 8.89
+     - 51.940
+   * - 5
+     - 101
+     - 9.23
+     - 53.995
+   * - 6
+     - 110
+     - 9.57
+     - 56.061
+   * - 7
+     - 111
+     - 9.92
+     - 58.145
+
+The trim reaches 12.3% below and 16.5% above code 3, and its steps lie between 3.72% and 4.67%,
+the largest from code 0 to code 1. The trim bench runs its own filter deck, and at code 3 it reads
+0.1 kHz above the ac bench's 49.8 kHz. RANGE and the trim pins are static and are buffered by
+transistor inverters inside the IP. Their switching while the filter runs has not been
+simulated.
+
+7. Layout
+=========
+
+The drawn part of the IP is the gm_cell core, made by a Magic script from the kit's device
+generators. The four conversion devices sit in common centroid. The VSC row reads feedforward
+device, dummy, vp, vn, vn, vp, dummy, feedforward device in the AVDD well, and the CSC row below
+it reads dummy, cp, cn, cn, cp, dummy in its own well on the common source, both about the same
+centre line. Cascodes, boosters and sinks are matched by pair in rows of their own, the sink
+units alternate between the two sides, and every NMOS row lies between substrate tie rows.
+
+.. figure:: gm_cell_layout.png
+
+   Figure 5. The drawn gm_cell core, build/gm_cell.gds from ``make layout``, the layout of R3
+   and of the extracted cell in R1 and R2.
+
+The figures of the drawn cell are given in the table below, from R3 and from the project's rule
+check (railquietfilter design notes, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - area
+     - 117.2 um by 142.2 um, 16,661 um²
+   * - wiring capacitance, C-only extraction
+     - 1,235 fF in all
+   * - kit DRC, KLayout deck
+     - 0 errors
+   * - LVS
+     - match
+   * - LU.b, largest distance of an N+ point to a substrate tie
+     - 4.8 um (at most 20 um)
+   * - wide-metal spacing, Metal5 beside plates over 10 um
+     - 0.600 um (at least 0.6 um)
+   * - ``cell_g_error``, G of the extracted cell against its ideal-drain twin
+     - -0.31% worst over the corners
+
+The extracted wiring is 42 to 44 fF on the inputs, 64 to 69 fF on the outputs, 99 to 107 fF on
+the booster gates and 114 to 123 fF on the triode drains, most of it from the Metal5 spines and
+Metal4 tracks over the devices. The capacitor banks, the CMFB amplifiers, the bias, the replica
+and the buffers are not drawn yet, so the area of the whole IP is not known.
+
+Matching sets three figures of section 4. The differential output offset reaches 16.2 mV over 40
+samples against the project's 10 mV, with a standard deviation of 8.2 mV over the 20 samples of
+one range (R1). A triode device's current is about 2.3 V times its gm, so a 0.3% beta mismatch is
+already 7 mV at the input, and the sinks and the boosters add to it. Four times the area of the
+VSC devices, of the sinks, or of the sinks and boosters gave standard deviations of 7.1, 6.2 and
+5.6 mV on the schematic in earlier runs, and none was kept (railquietfilter design notes,
+section 3). The same cell mismatch turns the common mode of X, which follows AVDD, into a
+differential signal and sets the supply rejection (44.8 dB worst, R1). Under mismatch the HD3 at
+typical spreads from -77.2 to -53.7 dBc over 10 samples (R1).
+
+8. Use of the model
+===================
+
+8.1 Files
+---------
+
+model/railquietfilter.sv is a real-number SystemVerilog model of the filter for system
+simulation. It holds no values of its own and includes railquietfilter_params.svh, which the model
+bench writes at each corner into its run folder. ``signoff sim signoff/railquietfilter.toml model``
+writes the files below, and a full ``signoff run`` writes the same files under
+build/signoff/railquietfilter/spec/model/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - File
+     - Content
+   * - model/railquietfilter.sv
+     - module ``railquietfilter``
+   * - model/railquietfilter_tb.sv
+     - tone testbench that the model bench runs
+   * - build/signoff/railquietfilter.sim.model/spec/model/tt/railquietfilter_params.svh
+     - parameters fitted at tt
+   * - build/signoff/railquietfilter.sim.model/spec/model/slow/railquietfilter_params.svh
+     - parameters fitted at slow
+   * - build/signoff/railquietfilter.sim.model/spec/model/fast/railquietfilter_params.svh
+     - parameters fitted at fast
+   * - build/signoff/railquietfilter.sim.model/spec/model/tt_sample_1/railquietfilter_params.svh,
+       up to tt_sample_5
+     - parameters fitted at tt with mismatch samples 1 to 5
+
+The run folder of the wanted corner goes on the include path, and the model is compiled with
+Icarus Verilog in SystemVerilog mode, for example:
+
+::
+
+   iverilog -g2012 -I build/signoff/railquietfilter.sim.model/spec/model/tt \
+       -o system.vvp model/railquietfilter.sv system_tb.sv
+
+A parameter file is fitted at the process, supply (VDD_FIT) and temperature of one corner, so a
+system simulation at another corner must include that corner's file. The files of R2 hold
+AVDD of 3.3, 3.0 and 3.6 V for tt, slow and fast, and the model is not fitted at the temperature
+ends.
+
+8.2 Ports
+---------
+
+The model has the ports below. It has no IBIAS and no AVSS, and VCM is an input because the model
+holds no bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Type
+     - Function
+   * - INP, INN
+     - input real
+     - input voltages, only their difference is used
+   * - OUTP, OUTN
+     - output real
+     - VCM plus the buffer level shift, plus and minus half the differential output
+   * - VCM
+     - input real
+     - common-mode reference, driven with VCM_FIT of the parameter file or the VCM of the driving
+       stage's model
+   * - AVDD
+     - input real
+     - supply, its deviation from VDD_FIT and its slope drive the supply coupling
+   * - RANGE
+     - input logic
+     - 0 for the 50 kHz range, 1 for the 200 kHz range
+   * - TRIM2, TRIM1, TRIM0
+     - input logic
+     - trim code, selects G and the distortion terms of that code
+
+The model advances on a fixed internal step of 5 ns (``timescale 1ns / 1ps``), in a Heun step with
+the inputs held over the step. INP, INN and AVDD are read at each step, so a driver should change
+them off the 5 ns grid to avoid a race (the model's own testbench changes them 1 ns after each
+step), and content above 100 MHz is aliased. The model stops with a fatal error when the fitted
+cell lag is shorter than four steps.
+
+RANGE and the trim pins are static. A change selects the other parameters at once, with no
+transient of the switches, which the transistor filter has not been simulated for either. The
+model reports an error when any of them is unknown 1 ns after a change.
+
+8.3 What the model holds
+------------------------
+
+The model is the two-integrator loop of section 1 with four equal cells. It holds the items below,
+each fitted from a block run of the transistor netlists at its corner, the extracted gm_cell
+included.
+
+- The cell transfer G x (1 + a2 x + a3 x² + a5 x⁴ + a7 x⁶) for each of the eight trim codes,
+  fitted to the DC transfer of one cell up to 1.2 V differential input.
+- A first-order lag in each cell, fitted from the cell's ac transconductance up to 1 MHz.
+- C1 and C2 and the conductances of nodes X and Y in each range, fitted from the ac admittance
+  of each node with every block that loads it.
+- The coupling of AVDD into X and into Y, as a conductance and a capacitance fitted at 1 MHz,
+  and the coupling at the buffers.
+- The gain and level shift of the two source followers with their 2 pF sampling loads behind
+  100 Ohm.
+
+The main fitted values of R2 at trim code 3 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - G (uS)
+     - 8.26
+     - 10.95
+     - 6.13
+   * - a3 (1/V²)
+     - -0.0019
+     - -0.0096
+     - -0.0028
+   * - cell lag (ns)
+     - 41.0
+     - 30.4
+     - 56.9
+   * - C1, low range (pF)
+     - 20.33
+     - 22.24
+     - 18.42
+   * - C2, low range (pF)
+     - 37.57
+     - 41.26
+     - 33.89
+   * - C1, high range (pF)
+     - 4.75
+     - 5.12
+     - 4.39
+   * - C2, high range (pF)
+     - 9.94
+     - 10.88
+     - 9.01
+   * - buffer gain
+     - 0.998
+     - 0.998
+     - 0.998
+   * - buffer level shift (V)
+     - 0.805
+     - 0.913
+     - 0.675
+
+Its accuracy against the transistors is given in section 4.4. The cutoff lies within 0.374 % at
+every corner and range, and the HD3 at 1 Vpp within 0.71 dB.
+
+8.4 What the model does not hold
+--------------------------------
+
+The model does not hold the items below, and figures that depend on them must be taken from the
+transistors.
+
+- Noise of any kind.
+- The common-mode loops and the common mode of X and Y. Only the differential path is modelled,
+  and the outputs sit on VCM plus the fitted level shift.
+- Start-up, the supply ramp and the wrong states of the loop, since the model starts at zero
+  differential state.
+- Second-order distortion of a matched filter. a2 is fitted from mismatch alone, and the nominal
+  fits hold only a numerical residue. The tt_sample files hold the a2 of one mismatched cell,
+  which the model applies to all four cells.
+- Operation away from its corner, such as a DC supply or temperature other than the fitted one,
+  IBIAS other than 10 uA or an input common mode off VCM.
+- Distortion above 1 Vpp output. The model's HD3 has been compared with the transistors at 1 Vpp
+  only (section 4.4), and the hd3_swing figures of section 4.3 apply above it.
+- Loads other than 2 pF behind 100 Ohm on each output, and the kick of a switching sampling
+  capacitor.
+
+9. What was run and what was not
+================================
+
+R1 ran on the circuits that this datasheet describes, and its lock check passed. It ends in
+SIGNOFF OPEN, because every row that it misses is on the pending list. R2 is a ``signoff sim`` of
+the model bench alone and is not a sign-off, and R3 ends in SIGNOFF PASS. Each planted fault is
+applied to a copy of the project, and each was caught as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Fault
+     - Run
+     - Caught by
+   * - CMFB compensation capacitor drawn at a quarter of its area
+       (tests/faults/small_cmfb_compensation.patch)
+     - R1
+     - ``cmfb_pm``, 39.9 degrees at fast in the low range against at least 55
+   * - RANGE pin of the Y bank wired to AVSS in the core, so C2 keeps all four units in the high
+       range (tests/faults/bank_wiring.patch)
+     - R4
+     - ``model_cutoff`` at all three corners. The model's node runs take the bank sizes from the
+       core but drive RANGE themselves, so the model keeps the intended C2 while the transistor
+       filter's high range falls.
+   * - substrate ties of the sinks moved 30 um aside (tests/faults/sinks_substrate_tie.patch)
+     - R3
+     - the kit's DRC, as LU.b
+
+In R4 the bank-wiring fault moves model_cutoff to 396 to 399 % at the three corners, because the
+transistor filter's high range falls to about a fifth of the model's.
+
+The railquietfilter linearity records, sections 2 and 3, hold the long distortion records of
+``make linearity`` and ``make spectrum``, made through the model of R2 with transistor points at
+tt and at one mismatch sample in the low range. At 2 Vpp and 10 kHz the model's HD3 lies 0.0 dB
+from the transistors', and IM3 of the two-tone record within 0.9 dB. Model figures above 2.4 Vpp
+lie outside the range over which the cells are fitted.
+The crossing runs of each block's shortest bench at the corners of the specification's ranges are
+recorded in the railquietfilter design notes, section 4, repeated on the resized banks with all
+45 runs completed.
+
+The parts below were not run or are not built.
+
+- Layout of every block except gm_cell, and with it the area of the IP, the extracted wiring of
+  the banks and the effect of substrate noise from the CPU core.
+- Antenna and density rules, and wire resistance (the extraction is C-only).
+- The sensitivity to IBIAS, a source impedance other than 1 kOhm, the sampling capacitor's charge
+  kick and the switching of RANGE or TRIM while the filter runs.
+- HD3 and noise of the transistors in the high range, and power at slow and fast.
+- Mismatch at the slow and fast corners, since mismatch is sampled at typical only.
+- The model at the temperature ends, and its HD3 against the transistors above 2 Vpp.
+
+The hd3_csc, cmfb, vds_loop, startup and cell benches reach some of their operating points
+through ngspice's transient fallback. The operating-point rows of the small-signal benches hold
+every common mode and control voltage in range, so a latched state would fail them.
+
+The pending list, signoff/pending, stands as in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Reason
+   * - ``railquietfilter:spec:trim_step``
+     - 4.67% from code 0 to code 1 at typical after three recorded attempts. Additive binary legs
+       make the lowest code's step the largest, and a 12% span both ways in seven steps needs
+       steps within 3.85 to 4.0% at every code.
+   * - ``railquietfilter:spec:cell_hd3``
+     - -66.9 dBc at fast, -40 C, input common mode +0.1 V against -68 after four recorded CSC
+       widths. The filter's hd3 rows hold with 18 dB of margin at every corner and 7.7 dB over
+       10 mismatch samples.
+   * - ``railquietfilter:spec:output_offset_mismatch``
+     - 16.2 mV worst of 40 samples against 10 after three recorded attempts. The triode conversion
+       devices, the boosters and the sinks share the offset.
