@@ -19,7 +19,8 @@ def read_operating_point(path):
     """Node voltages of an ngspice ASCII raw file with one point."""
     if not os.path.isfile(path):
         raise SystemExit(f"nodesets: {path} missing")
-    lines = open(path).read().splitlines()
+    with open(path) as handle:
+        lines = handle.read().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1

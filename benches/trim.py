@@ -62,6 +62,10 @@ wrdata {name}.txt gain
 
 def transconductance_at(code):
     # one gm_cell on the real bias, outputs held at VCM, slope at zero input
+    # of the half-difference of the output currents, the G that the filter
+    # sees. The sweep's first point is not used: its operating point comes
+    # from ngspice's transient fallback, and its output common mode sits 4 nA
+    # off the points that Newton continues to.
     name = f"cell_code{code}"
     run(name, f"""* trim search, cell G at code {code}
 .include {HEADER}
@@ -73,8 +77,8 @@ def transconductance_at(code):
 .param trim0 = {code & 1}
 .control
 set num_threads=1
-dc vdiff -0.01 0.0101 0.01
-let g = (i(voutp)[2] - i(voutp)[0]) / 0.02
+dc vdiff -0.02 0.0101 0.01
+let g = ((i(voutp)[3] - i(voutn)[3]) - (i(voutp)[1] - i(voutn)[1])) / 2 / 0.02
 let g_us = g * 1e6
 print g_us > {name}.txt
 .endc

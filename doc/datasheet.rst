@@ -49,8 +49,8 @@ so C2 = 2 C1 gives the Butterworth Q of 0.707, and equal cells give a DC gain of
 switches both banks between four units and one, which moves the cutoff by a factor of 4 at equal
 G. The trim scales the Vds references of every cell together, and with them G and both cutoffs.
 At the committed trim code and at typical, G is 8.26 uS, the half-difference of the two output
-currents fitted by the model bench (R2 of section 4.1). The trim bench prints the slope of the
-current into OUTP alone, which reads 8.55 uS at the same point.
+currents fitted by the model bench (R2 of section 4.1), and the trim bench reads 8.26 uS as
+well (R5).
 A real-number SystemVerilog model of the filter, fitted from the transistor blocks at each corner,
 is provided for system simulation (section 8).
 
@@ -198,7 +198,7 @@ Every figure in this section is taken at trim code 3 and at the corners below.
      - bcs
      - -40 and 105 where a row asks
 
-The figures come from the four runs in the table below, all of the circuits that this datasheet
+The figures come from the five runs in the table below, all of the circuits that this datasheet
 describes, with the resized capacitor banks of section 6.4.
 
 .. list-table::
@@ -225,6 +225,10 @@ describes, with the resized capacitor banks of section 6.4.
      - ``.ci/run`` on a clean clone, both configurations, 1,384 s
      - as R1, R2 and R3
      - SIGNOFF OPEN and SIGNOFF PASS
+   * - R5
+     - ``signoff sim signoff/railquietfilter.toml trim --corner tt``
+     - the trim bench's gm_cell on the real bias, extracted
+     - not a sign-off
 
 In R1 the filter runs with the extracted gm_cell (C-only extraction of layout/gm_cell.tcl), and
 every other block (bias, vds_replica, cmfb_dda, cap_bank, sf_buffer) runs on its schematic. The
@@ -980,8 +984,8 @@ TRIM2 to TRIM0 form a binary code that scales the Vds references of all four cel
 them G and both cutoffs. Code 3 (011) is committed, every figure of section 4 is taken at it,
 and the code is held at every corner. The trim does not correct the spread over process and
 temperature (section 4.2), which is 35.5 to 68.5 kHz in the low range at code 3. The code and
-the low-range cutoff at typical, 27 C, are given in the table below (trim bench, R1, extracted
-gm_cell).
+the low-range cutoff at typical, 27 C, are given in the table below (trim bench, extracted
+gm_cell: G from R5, the cutoffs from R1, which R5 repeated to the printed digit).
 
 .. list-table::
    :header-rows: 1
@@ -993,35 +997,35 @@ gm_cell).
      - Cutoff, low range (kHz)
    * - 0
      - 000
-     - 7.50
+     - 7.25
      - 43.761
    * - 1
      - 001
-     - 7.85
+     - 7.59
      - 45.803
    * - 2
      - 010
-     - 8.20
+     - 7.92
      - 47.852
    * - 3
      - 011
-     - 8.55
+     - 8.26
      - 49.894
    * - 4
      - 100
-     - 8.89
+     - 8.60
      - 51.940
    * - 5
      - 101
-     - 9.23
+     - 8.93
      - 53.995
    * - 6
      - 110
-     - 9.57
+     - 9.27
      - 56.061
    * - 7
      - 111
-     - 9.92
+     - 9.61
      - 58.145
 
 The trim reaches 12.3% below and 16.5% above code 3, and its steps lie between 3.72% and 4.67%,

@@ -651,3 +651,16 @@ High range peaking
    range and 0.024 dB in the low range. The passband_peaking row holds it below 0.1 dB in both
    ranges at both temperature ends of every corner. The ac tables of the full run (R1) give
    0.032 dB at worst (fast, low range, -40 C) and 0.043 dB over the mismatch samples.
+
+Trim bench G on one output
+   The trim bench printed 8.55 uS at code 3, where the model's fit of the same cell gave 8.26
+   uS. The bench took the slope of the current into OUTP alone between -10 and +10 mV, and the
+   sweep's first point gets its operating point from ngspice's transient fallback. At that
+   point the two output currents sum 8.3 nA below the sum at every later point, which Newton
+   reaches by continuation, while the half-difference of the currents moves by 0.04%. The slope
+   of OUTP alone carried that common-mode step as a 3.4% error, and the slope of OUTN alone read
+   7.98 uS. The bench now sweeps from -20 mV, leaves the first point out, and takes the slope of
+   the half-difference of the output currents, the G that the filter sees. It reads 8.26 uS at
+   code 3 (``signoff sim signoff/railquietfilter.toml trim --corner tt``, extracted gm_cell).
+   The cutoffs of the trim bench come from its own ac decks and did not move, nor did the trim
+   rows.

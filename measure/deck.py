@@ -28,7 +28,9 @@ def committed_code(root):
     path = os.path.join(root, "params", "trim.spice")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    found = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", open(path).read(), re.MULTILINE)
+    with open(path) as handle:
+        text = handle.read()
+    found = re.search(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", text, re.MULTILINE)
     if not found:
         raise MeasureError("params/trim.spice holds no trim_code")
     return int(found.group(1))
