@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
-from measure.deck import committed_code, run_deck  # noqa: E402
+from measure.deck import bench_body, committed_code, printed_value, run_deck  # noqa: E402
 from measure.model import (PARAMETER_FILE, cell_fit, compile_model, coupling_fit, cutoff_error_pct,  # noqa: E402
                            lag_fit, model_cutoff, model_hd3, model_supply_gain, node_fit, settle_time,
                            write_parameters)
@@ -44,13 +44,6 @@ HD3_STOP = 800e-6
 
 def run(name, text):
     return run_deck(DIRECTORY, ROOT, name, text)
-
-
-def printed(text, name, source):
-    found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not found:
-        raise MeasureError(f"{source}: {name} not printed")
-    return float(found.group(1))
 
 
 def core_sizes():
@@ -138,7 +131,7 @@ wrdata {name}.txt iout
 .end
 """)
     data = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 2)
-    return cell_fit(data[:, 0], data[:, 1], CELL_PEAK) + (printed(text, "vcm_v", name),)
+    return cell_fit(data[:, 0], data[:, 1], CELL_PEAK) + (printed_value(text, "vcm_v", name),)
 
 
 def cell_response(code):
@@ -158,6 +151,17 @@ wrdata {name}.txt gre gim
 """)
     table = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 4)
     return lag_fit(table[:, 0], table[:, 1] + 1j * table[:, 3], LAG_BAND_HZ)
+
+
+# the two source followers on Y with their sampling loads
+BUFFERS = """* buffers with their sampling loads
+xbufp AVDD 0 YP OUTP VBSF sf_buffer
+xbufn AVDD 0 YN OUTN VBSF sf_buffer
+rloadp OUTP samplep 100
+cloadp samplep 0 2p
+rloadn OUTN samplen 100
+cloadn samplen 0 2p
+"""
 
 
 def passives(node, sizes):
@@ -190,14 +194,7 @@ ebackp BACKP 0 VCM 0 1
 ebackn BACKN 0 VCM 0 1
 
 {passives('y', sizes)}
-* buffers with their sampling loads
-xbufp AVDD 0 YP OUTP VBSF sf_buffer
-xbufn AVDD 0 YN OUTN VBSF sf_buffer
-rloadp OUTP samplep 100
-cloadp samplep 0 2p
-rloadn OUTN samplen 100
-cloadn samplen 0 2p
-"""
+{BUFFERS}"""
     upper = node.upper()
     return loads + f"""
 * differential test current
@@ -240,7 +237,7 @@ def node(node_name, range_value, code, sizes):
     # current that AVDD drives into the node at 1 MHz
     at_supply = np.interp(np.log10(SUPPLY_HZ), np.log10(frequency), table[:, 1]) \
         + 1j * np.interp(np.log10(SUPPLY_HZ), np.log10(frequency), table[:, 3])
-    coupled = (printed(text, "supply_re", name) + 1j * printed(text, "supply_im", name)) * at_supply
+    coupled = (printed_value(text, "supply_re", name) + 1j * printed_value(text, "supply_im", name)) * at_supply
     return conductance, capacitance, coupling_fit(coupled, SUPPLY_HZ)
 
 
@@ -251,13 +248,7 @@ def buffers(code):
 vdiff DIFF 0 0 ac 1
 einp YP HOLD DIFF 0 0.5
 einn YN HOLD DIFF 0 -0.5
-xbufp AVDD 0 YP OUTP VBSF sf_buffer
-xbufn AVDD 0 YN OUTN VBSF sf_buffer
-rloadp OUTP samplep 100
-cloadp samplep 0 2p
-rloadn OUTN samplen 100
-cloadn samplen 0 2p
-
+{BUFFERS}
 .control
 set num_threads=1
 op
@@ -275,9 +266,9 @@ print supply_re supply_im
 .endc
 .end
 """)
-    shift = printed(text, "shift_v", name)
-    gain = printed(text, "gain", name)
-    supply_gain, supply_time = coupling_fit(printed(text, "supply_re", name) + 1j * printed(text, "supply_im", name),
+    shift = printed_value(text, "shift_v", name)
+    gain = printed_value(text, "gain", name)
+    supply_gain, supply_time = coupling_fit(printed_value(text, "supply_re", name) + 1j * printed_value(text, "supply_im", name),
                                             SUPPLY_HZ)
     return shift, gain, supply_gain, supply_time
 
@@ -286,9 +277,8 @@ print supply_re supply_im
 # Transistor filter at the same corner
 # ==========================================================================
 
-def filter_deck(title, bench, range_value):
-    body = open(os.path.join(ROOT, "benches", bench)).read().split("\n", 1)[1].replace("$ROOT", ROOT)
-    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
+def filter_deck(title, bench, range_value, renames):
+    body = bench_body(ROOT, bench, renames)
     return f"""* {title}
 .include {HEADER}
 .param vdd = {VDD}
@@ -302,23 +292,23 @@ def filter_deck(title, bench, range_value):
 
 def filter_cutoff(range_value):
     name = f"filter_ac_r{range_value}"
-    run(name, filter_deck(f"model bench, filter ac, range {range_value}", "ac.sp", range_value)
-        .replace("ac_gain.txt", f"{name}.txt").replace("ac_phase.txt", f"{name}_phase.txt"))
+    run(name, filter_deck(f"model bench, filter ac, range {range_value}", "ac.sp", range_value,
+                          {"ac_gain.txt": f"{name}.txt", "ac_phase.txt": f"{name}_phase.txt"}))
     data = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 2)
     return cutoff(data[:, 0], data[:, 1]) / 1e3
 
 
 def filter_hd3():
     name = "filter_hd3_r0"
-    run(name, filter_deck("model bench, filter hd3, low range", "hd3.sp", 0).replace("hd3_out.txt", f"{name}.txt"))
+    run(name, filter_deck("model bench, filter hd3, low range", "hd3.sp", 0, {"hd3_out.txt": f"{name}.txt"}))
     data = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 2)
     return hd3_dbc(data[:, 0], data[:, 1], HD3_TONE, 4)
 
 
 def filter_supply(range_value):
     name = f"filter_supply_r{range_value}"
-    run(name, filter_deck(f"model bench, filter supply, range {range_value}", "supply.sp", range_value)
-        .replace("supply_rejection.txt", f"{name}_leak.txt").replace("supply_gain.txt", f"{name}_gain.txt"))
+    run(name, filter_deck(f"model bench, filter supply, range {range_value}", "supply.sp", range_value,
+                          {"supply_rejection.txt": f"{name}_leak.txt", "supply_gain.txt": f"{name}_gain.txt"}))
     gain = read_table(os.path.join(DIRECTORY, f"{name}_gain.txt"), 2)
     leak = read_table(os.path.join(DIRECTORY, f"{name}_leak.txt"), 2)
     return np.interp(3.0, np.log10(gain[:, 0]), gain[:, 1]) - np.interp(6.0, np.log10(leak[:, 0]), leak[:, 1])

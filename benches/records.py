@@ -8,7 +8,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import textwrap
 import time
@@ -20,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
+from measure.deck import bench_body, run_deck  # noqa: E402
 from measure.distortion import (harmonic_distortion, largest_magnitude, line_spectrum, product_levels,  # noqa: E402
                                 worst_point)
 from measure.model import (PARAMETER_FILE, STEP, compile_model, read_parameters, run_model, settle_time,  # noqa: E402
@@ -173,12 +173,7 @@ class Model:
 
 def hd3_body(name):
     """benches/hd3.sp without its title and end, writing its table to name.txt."""
-    body = (ROOT / "benches" / "hd3.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    body, ends = re.subn(r"^\.end\s*$", "", body, flags=re.MULTILINE)
-    body, tables = re.subn(r"\bhd3_out\.txt\b", f"{name}.txt", body)
-    if ends != 1 or tables != 1:
-        raise MeasureError("benches/hd3.sp no longer has one .end and one hd3_out.txt")
-    return body
+    return bench_body(str(ROOT), "hd3.sp", {"hd3_out.txt": f"{name}.txt"})
 
 
 def replace_once(text, pattern, new, what):
@@ -198,9 +193,8 @@ def filter_run(run, folder, name, title, body, settings):
         raise MeasureError(f"fitted run {run}: header.spice sets no vdd")
     vdd = found.group(1)
     lines = "".join(f".param {key} = {value}\n" for key, value in settings.items())
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {title}\n.include {folder / 'header.spice'}\n.param vdd = {vdd}\n"
-                    f".include {folder / 'cells.spice'}\n{body}\n.param vdd = {vdd}\n{lines}.end\n")
+    text = (f"* {title}\n.include {folder / 'header.spice'}\n.param vdd = {vdd}\n"
+            f".include {folder / 'cells.spice'}\n{body}\n.param vdd = {vdd}\n{lines}.end\n")
 
     # the kit's PSP models are compiled OSDI files, which ngspice loads from its start-up file
     osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
@@ -210,11 +204,7 @@ def filter_run(run, folder, name, title, body, settings):
                                                   "set numdgt=10"] + [f"osdi {path}" for path in osdi]) + "\n")
 
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(folder)))
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on {deck.relative_to(ROOT)}, see {name}.log")
+    run_deck(str(folder), str(ROOT), name, text, own_init=True)
     return read_table(str(folder / f"{name}.txt"), 2), time.monotonic() - start
 
 

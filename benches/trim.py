@@ -3,13 +3,12 @@
 # benches/trim.py  cutoff trim search and the committed code
 # ==========================================================================
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
-from measure.deck import committed_code, run_deck  # noqa: E402
+from measure.deck import committed_code, printed_value, run_deck  # noqa: E402
 from measure.response import cutoff  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -84,11 +83,11 @@ print g_us > {name}.txt
 .endc
 .end
 """)
-    text = open(os.path.join(DIRECTORY, f"{name}.txt")).read()
-    found = re.search(r"g_us\s*=\s*([-+0-9.eE]+)", text)
-    if not found:
+    path = os.path.join(DIRECTORY, f"{name}.txt")
+    if not os.path.isfile(path):
         raise MeasureError(f"{name}: no G printed")
-    return float(found.group(1))
+    with open(path) as handle:
+        return printed_value(handle.read(), "g_us", name)
 
 
 def main():

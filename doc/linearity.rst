@@ -164,7 +164,7 @@ Each transistor point below is a transient of the whole filter with the extracte
 other block on its schematic, on the corner header and cells of the fitted run named, driven through
 the fixture's 1 kOhm source resistors. The model is run again at the output swing that the
 transistors gave, and the difference is the model's figure less the transistors'. The transients
-took 67, 75 and 72 s, and ``make linearity`` took 379 s in all on 3 cores.
+took 77, 92 and 81 s, and ``make linearity`` took 346 s in all on 3 cores.
 
 ================================  ============  ======  =================  ===========  ===============
 Point (run, range, tone, target)  Output (Vpp)  Figure  Transistors (dBc)  Model (dBc)  Difference (dB)
@@ -210,7 +210,7 @@ f1 + 2 f2    31               -73.6
 
 IM3 is -85.8 dBc at 2 f1 - f2 and -80.3 dBc at 2 f2 - f1. The largest line up to 100 kHz apart from
 the tones and the lines above is -90.5 dBc at 49 kHz. The whole spectrum is written to
-build/spectrum/model_spectrum.txt, and ``make spectrum`` took 90 s.
+build/spectrum/model_spectrum.txt, and ``make spectrum`` took 93 s.
 
 3.2 Transistor point
 --------------------
@@ -218,7 +218,7 @@ build/spectrum/model_spectrum.txt, and ``make spectrum`` took 90 s.
 The whole filter with the extracted gm_cell, on the corner header and cells of fitted run tt, is
 driven with the same two tones through the fixture's 1 kOhm source resistors, each set to 0.5 Vpp
 output from the transistors' own ac gain. The spectrum is taken over 1 ms after 300 us of settling,
-with lines 1 kHz apart, and the transient took 84 s. The tones came out at 0.5000 and 0.5000 Vpp.
+with lines 1 kHz apart, and the transient took 86 s. The tones came out at 0.5000 and 0.5000 Vpp.
 The model is run again at these output tones (0.5000 and 0.4999 Vpp) over the same span. The table
 below gives both in dBc of f1, with the model's figure less the transistors'.
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .spectrum import harmonics
+from .spectrum import harmonics, periodic_spectrum
 
 # a missing line is reported at this level rather than as minus infinity
 FLOOR = 1e-30
@@ -21,9 +21,6 @@ def _dbc(amplitude, reference):
 
 def harmonic_distortion(time, signal, frequency, periods):
     """HD2 and HD3 in dBc and the fundamental amplitude, over the last whole periods."""
-    signal = np.asarray(signal, dtype=float)
-    if not np.all(np.isfinite(signal)):
-        raise MeasureError("waveform holds nan or inf")
     amplitude = harmonics(time, signal, frequency, periods, count=3)
     if not amplitude[0] > 0:
         raise MeasureError("no fundamental")
@@ -37,25 +34,10 @@ def line_spectrum(time, signal, resolution, highest, points_per_period=256):
     whole periods in it, so no window is needed. The record is resampled
     with points_per_period points in a period of highest.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal differ in length or are empty")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
     if not (resolution > 0 and highest >= resolution):
         raise MeasureError("resolution must be positive and at most the highest line")
-
-    span = 1 / resolution
-    start = time[-1] - span
-    if start < time[0] - 1e-9 * span:
-        raise MeasureError(f"record covers {time[-1] - time[0]:.3g} s, {span:.3g} s needed")
-
     samples = int(math.ceil(highest / resolution)) * points_per_period
-    grid = start + np.arange(samples) * span / samples
-    amplitude = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / samples * 2
+    amplitude = periodic_spectrum(time, signal, 1 / resolution, samples)
     amplitude[0] /= 2
     return np.arange(amplitude.size) * resolution, amplitude
 

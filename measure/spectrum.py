@@ -6,34 +6,41 @@ import numpy as np
 from . import MeasureError
 
 
+def periodic_spectrum(time, signal, span, samples):
+    """Line amplitudes of the last span of a record, resampled on samples uniform points.
+
+    The span ends at the last time point and is taken as one period of the
+    grid, so no window is needed. Line k lies at k / span.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal differ in length or are empty")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("record holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+
+    start = time[-1] - span
+    if start < time[0] - 1e-12 * span:
+        raise MeasureError(f"waveform covers {time[-1] - time[0]:.3g} s, {span:.3g} s needed")
+    grid = start + np.arange(samples) * span / samples
+    return np.abs(np.fft.rfft(np.interp(grid, time, signal))) / samples * 2
+
+
 def harmonics(time, signal, frequency, periods, count=5, points_per_period=256):
     """Amplitudes of the first `count` harmonics over the last whole periods.
 
     The waveform is resampled on a uniform grid covering exactly `periods`
     periods that end at the last time point, so no window is needed.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal differ in length or are empty")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
     if frequency <= 0 or periods < 1:
         raise MeasureError("frequency and periods must be positive")
-
-    span = periods / frequency
-    start = time[-1] - span
-    if start < time[0] - 1e-12 * span:
-        raise MeasureError(f"waveform covers {time[-1] - time[0]:.3g} s, {span:.3g} s needed")
-
-    samples = int(periods * points_per_period)
-    grid = start + np.arange(samples) * span / samples
-    uniform = np.interp(grid, time, signal)
-    spectrum = np.fft.rfft(uniform) / samples * 2
+    spectrum = periodic_spectrum(time, signal, periods / frequency, int(periods * points_per_period))
     bins = [periods * order for order in range(1, count + 1)]
     if bins[-1] >= len(spectrum):
         raise MeasureError("too few points per period for the harmonics asked")
-    return np.abs(spectrum[bins])
+    return spectrum[bins]
 
 
 def hd3_dbc(time, signal, frequency, periods):

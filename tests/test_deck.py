@@ -7,7 +7,7 @@ import tempfile
 import unittest
 
 from measure import MeasureError
-from measure.deck import committed_code, run_deck
+from measure.deck import bench_body, committed_code, printed_value, run_deck
 
 
 class Deck(unittest.TestCase):
@@ -54,6 +54,35 @@ op
         os.remove(path)
         with self.assertRaisesRegex(MeasureError, "no such file"):
             committed_code(self.directory)
+
+    def test_printed_value(self):
+        text = "Circuit: divider\ngain = -2.500000e+00\ng_us = 8.258e+00\n"
+        self.assertEqual(printed_value(text, "g_us", "deck"), 8.258)
+        self.assertEqual(printed_value(text, "gain", "deck"), -2.5)
+        with self.assertRaisesRegex(MeasureError, "deck: shift_v not printed"):
+            printed_value(text, "shift_v", "deck")
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            printed_value("g_us = eight\n", "g_us", "deck")
+
+    def test_bench_body(self):
+        os.mkdir(os.path.join(self.directory, "benches"))
+        path = os.path.join(self.directory, "benches", "tone.sp")
+        with open(path, "w") as handle:
+            handle.write("* tone bench\n.include $ROOT/cells/a.spice\n.control\nwrdata tone_out.txt v(out)\n"
+                         ".endc\n.end\n")
+        body = bench_body(self.directory, "tone.sp", {"tone_out.txt": "record_1.txt"})
+        self.assertNotIn("tone bench", body)
+        self.assertIn(f".include {self.directory}/cells/a.spice", body)
+        self.assertIn("wrdata record_1.txt v(out)", body)
+        self.assertNotRegex(body, r"(?m)^\.end\s*$")
+        with self.assertRaisesRegex(MeasureError, "found 0 times"):
+            bench_body(self.directory, "tone.sp", {"other.txt": "x.txt"})
+        with open(path, "w") as handle:
+            handle.write("* tone bench\nr1 a 0 1k\n")
+        with self.assertRaisesRegex(MeasureError, "0 .end lines"):
+            bench_body(self.directory, "tone.sp")
+        with self.assertRaisesRegex(MeasureError, "no such file"):
+            bench_body(self.directory, "missing.sp")
 
 
 if __name__ == "__main__":

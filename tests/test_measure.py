@@ -14,7 +14,7 @@ from measure.__main__ import main
 from measure.fit import hd3_from_coefficients, odd_coefficients, sign_change
 from measure.noise import contributor_shares, integrated_rms
 from measure.response import cutoff, peaking, phase_margin, settle_time, worst
-from measure.spectrum import harmonics, hd3_dbc
+from measure.spectrum import harmonics, hd3_dbc, periodic_spectrum
 from measure.table import read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -60,6 +60,26 @@ class Spectrum(unittest.TestCase):
         time, signal = self.tone(0.1)
         with self.assertRaises(MeasureError):
             hd3_dbc(time[::-1], signal, 1e4, 4)
+
+    def test_periodic_lines(self):
+        # lines 3 and 7 of a 1 ms span, unequal, on a DC level
+        time = np.linspace(0, 1.5e-3, 6001)
+        signal = 0.1 + 0.25 * np.sin(2 * np.pi * 3e3 * time) + 0.5 * np.cos(2 * np.pi * 7e3 * time)
+        amplitude = periodic_spectrum(time, signal, 1e-3, 256)
+        self.assertAlmostEqual(amplitude[3], 0.25, delta=1e-3)
+        self.assertAlmostEqual(amplitude[7], 0.5, delta=1e-3)
+        self.assertAlmostEqual(amplitude[0], 0.2, delta=1e-3)
+        self.assertLess(amplitude[5], 1e-3)
+
+    def test_periodic_bad_record(self):
+        time, signal = self.tone(0.1)
+        with self.assertRaisesRegex(MeasureError, "needed"):
+            periodic_spectrum(time, signal, 2e-3, 256)
+        signal[10] = np.nan
+        with self.assertRaisesRegex(MeasureError, "nan"):
+            periodic_spectrum(time, signal, 1e-3, 256)
+        with self.assertRaisesRegex(MeasureError, "length"):
+            periodic_spectrum(time[:-1], signal, 1e-3, 256)
 
 
 class Response(unittest.TestCase):
