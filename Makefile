@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 MAIN_BENCHES := ac hd3 power startup cmfb model
 RULE    := ==========================================================================
 
-.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum clean FORCE
+.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
 
 all: netlists
 
@@ -63,6 +63,16 @@ linearity:
 
 spectrum:
 	$(PYTHON) benches/records.py spectrum
+
+# filter HD3 over 100 mismatch samples at slow and fast, outside CI, written
+# into doc/design_notes.rst
+mismatch: netlists layout
+	$(PYTHON) benches/mismatch.py distribution
+
+# HD3 over 10 samples at tt with mismatch on one device group at a time
+mismatch-groups: netlists layout
+	$(PYTHON) benches/mismatch.py groups hd3
+	$(PYTHON) benches/mismatch.py groups cell
 
 # Drawn gm_cell, from the Magic script and the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
+from measure.distortion import harmonic_distortion  # noqa: E402
 from measure.fit import hd3_from_coefficients, odd_coefficients  # noqa: E402
 from measure.noise import contributor_shares, integrated_rms  # noqa: E402
 from measure.response import cutoff, peaking, phase_margin, settle_time, worst  # noqa: E402
@@ -49,8 +50,10 @@ def noise():
 
 def hd3():
     data = table("hd3_out.txt")
-    print(f"out_vpp = {2 * fundamental(data[:, 0], data[:, 1], TONE, 4):.4f}")
-    print(f"hd3_dbc = {hd3_dbc(data[:, 0], data[:, 1], TONE, 4):.3f}")
+    hd2, hd3, amplitude = harmonic_distortion(data[:, 0], data[:, 1], TONE, 4)
+    print(f"out_vpp = {2 * amplitude:.4f}")
+    print(f"hd2_dbc = {hd2:.3f}")
+    print(f"hd3_dbc = {hd3:.3f}")
 
 
 def hd3_csc():

@@ -19,7 +19,7 @@ VSC_DEVICE = "sg13_hv_pmos w=4.96u l=4u ng=2"
 CSC_DEVICE = "sg13_hv_pmos w=3.3u l=16u ng=2"
 TAIL_DEVICE = "sg13_hv_pmos w=16.5u l=2u ng=2"
 VDS_VSC = 0.30
-VDS_CSC = 0.30
+VDS_CSC = 0.26
 # largest Vds_v over the corners at the top trim code: 0.346 V at code 3, slow,
 # 105 C on the cell bench, times the code 7 over code 3 G of 1.16 on the trim bench
 VDS_VSC_LARGEST = 0.40

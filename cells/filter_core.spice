@@ -26,9 +26,11 @@ xcmfby AVDD AVSS YP YN VCM CMY_DRIVE VBP cmfb_dda
 * The fixed units are sized on the node fits of the model bench. X carries
 * about 1.8 pF of cell and grounded capacitance that does not switch, and the
 * cells' 41 ns lag raises Q as the cutoff rises, so the high range wants
-* C1/C2 near 0.48 to stay flat, against 0.54 in the low range.
-xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=58.7u lu=58.7u wf=37u lf=37u
-xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=78.25u lu=78.25u wf=74.4u lf=74.4u
+* C1/C2 near 0.48 to stay flat, against 0.54 in the low range. Both banks
+* follow G, which fell by 4.2% with the three-segment R_c, so trim code 3
+* still lands on 50 kHz.
+xc1 AVDD AVSS XP XN VCM RANGE cap_bank wu=57.46u lu=57.46u wf=35.07u lf=35.07u
+xc2 AVDD AVSS YP YN VCM RANGE cap_bank wu=76.59u lu=76.59u wf=72.51u lf=72.51u
 
 * common-mode poles
 xcxp XP AVSS cap_cmim w=50u l=50u

@@ -69,11 +69,13 @@ xmt1  s    VBTAIL AVDD AVDD sg13_hv_pmos w=16.5u  l=2u ng=2
 * sit I_c*R_c below S. The diode is one booster device at the booster
 * current, so their Vgs cancel.
 xmic  s    IREFC AVDD AVDD  sg13_hv_pmos w=20u l=2u  ng=2
-* R_c drawn as four segments like R_v in the replica
+* R_c, three segments of R_v's unit: Vds_c near 0.26 V
+* At four segments (0.35 V) the CSC device on the rising gate left triode
+* at the 2 Vpp peaks, and the cell's a3 grew steeply with Vds_c, so a few
+* percent of mismatch in the VBN and VBTAIL references moved HD3 by 15 dB.
 xrc1  s    rc1   AVSS       rppd         w=1u  l=72.5u
 xrc2  rc1  rc2   AVSS       rppd         w=1u  l=72.5u
-xrc3  rc2  rc3   AVSS       rppd         w=1u  l=72.5u
-xrc4  rc3  t     AVSS       rppd         w=1u  l=72.5u
+xrc3  rc2  t     AVSS       rppd         w=1u  l=72.5u
 xmdc  t    t     vsbc AVSS  sg13_hv_nmos w=16u l=16u ng=2
 xmsc  vsbc VBNC  AVSS AVSS  sg13_hv_nmos w=2u  l=4u  ng=1
 xmsb1 vsbc VBN   AVSS AVSS  sg13_hv_nmos w=2u  l=8u  ng=1

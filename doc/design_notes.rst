@@ -248,9 +248,17 @@ Cell HD3 after the noise repair
    recorded, each on a tail scaled with it: 1.4u (-62.6 dBc at slow, -40 C, +0.1 V), 1.8u
    (-64.3), 2.4u (-66.0) and 3.3u (-66.9). A wider CSC helps at -40 C and costs at 105 C (-74.8,
    -73.8, -72.6 and -71.1 dBc), because the CSC's positive share there grows with it. The 3.3u
-   pair is kept, and at trim code 3 the worst case is -66.9 dBc at fast, -40 C, +0.1 V against
-   the -68 dBc cell budget. The row stays on the pending list. The filter's hd3 rows hold with
-   at least 16 dB of margin, so the cell budget is the only figure that misses.
+   pair is kept, and at trim code 3 the worst case was -66.9 dBc at fast, -40 C, +0.1 V against
+   the -68 dBc cell budget. The row stayed on the pending list until R_c went to three segments
+   (section 7), which gives -69.0 dBc at slow, -40 C, +0.1 V as the worst case (cell bench,
+   extracted gm_cell, every corner at both temperature ends).
+
+HD3 over mismatch and at 2 Vpp
+   With four R_c segments the worst of 10 mismatch samples read -53.7 dBc at typical and HD3 at
+   2 Vpp -45.8 dBc at slow. Both came from the CSC devices running close to saturation at Vds_c
+   0.35 V, where the cell's a3 grows steeply with Vds_c and the replica's VBN and VBTAIL
+   references move Vds_c in every cell alike. R_c went to three segments (Vds_c near 0.26 V) and
+   both banks were scaled with G. Section 7 gives the study and the figures.
 
 Narrow units
    The drawn cell splits each VSC and CSC device into two units for the common centroid. The
@@ -664,3 +672,272 @@ Trim bench G on one output
    code 3 (``signoff sim signoff/railquietfilter.toml trim --corner tt``, extracted gm_cell).
    The cutoffs of the trim bench come from its own ac decks and did not move, nor did the trim
    rows.
+
+
+7. Mismatch and swing
+=====================
+
+HD3 over mismatch was the filter's weakest figure. With four R_c segments the hd3_mismatch row
+read -53.7 dBc worst of 10 samples at typical against -70.0 dBc without mismatch, and HD3 at 2 Vpp
+read -45.8 dBc at slow. Both came from the same cause, the CSC devices running too close to the
+edge of triode, and one change of R_c mended both.
+
+Mechanism
+---------
+
+``python3 benches/mismatch.py groups hd3 GROUP ...`` (``make mismatch-groups`` runs every group)
+copies the project into build/mismatch, puts ``mm_ok=0`` on every device outside one group, and
+runs the hd3 bench on the schematic filter at typical, low range, 1 Vpp, over samples 1 to 10.
+An instance with ``mm_ok=0`` takes no random number, so the devices after it in the netlist get
+other draws than in the run with every device. The groups are therefore independent samples of
+their own mismatch, except bias and the replica, which come first in the netlist and keep the
+draws of the whole run. The runs on the design with four R_c segments gave the figures in the
+table below (schematic, nominal HD3 -70.0 dBc).
+
+.. list-table:: Filter HD3 over 10 samples with mismatch on one group, four R_c segments
+   :header-rows: 1
+
+   * - Group with mismatch
+     - Worst HD3 (dBc)
+     - Samples 1 to 10 (dBc)
+   * - every device
+     - -52.6
+     - -64.0 -74.4 -77.6 -62.4 -72.4 -65.8 -70.2 -68.3 -67.0 -52.6
+   * - VSC units
+     - -70.0
+     - -70.0 to -70.1 in every sample
+   * - CSC units
+     - -70.0
+     - -70.0 to -70.1 in every sample
+   * - CSC tail
+     - -69.5
+     - -70.4 to -69.5
+   * - CSC booster source line (IREFC copy, R_c, diode and its sinks)
+     - -67.9
+     - -68.6 -67.9 -69.5 -71.4 -69.1 -69.8 -70.9 -71.5 -71.0 -71.0
+   * - boosters, their loads and pole capacitors
+     - -69.6
+     - -70.5 to -69.6
+   * - regulated cascodes
+     - -70.0
+     - -70.1 to -70.0
+   * - output sinks and feedforward diode
+     - -70.0
+     - -70.1 to -70.0
+   * - feedforward pair
+     - -70.1
+     - -70.1 in every sample
+   * - CMFB amplifiers
+     - -70.0
+     - -70.1 to -70.0
+   * - Vds replica
+     - -62.0
+     - -66.4 -74.5 -66.6 -69.8 -74.0 -70.3 -62.0 -72.4 -66.1 -75.3
+   * - bias, banks, buffers and node capacitors
+     - -69.7
+     - -70.7 to -69.7
+   * - bias and replica, with the draws of the run with every device
+     - -54.0
+     - -62.5 -75.8 -76.3 -63.4 -70.9 -67.7 -71.4 -70.1 -66.9 -54.0
+   * - bias alone, with the draws of the run with every device
+     - -69.7
+     - -70.7 to -69.7
+
+The groups inside each cell unbalance its two halves, and the VSC group raised the filter's HD2
+to between -88 and -100 dBc, yet none of them moved HD3 by more than 2 dB. The replica alone
+moved it by up to 8 dB, and with the draws of the whole run the bias and the replica give every
+sample of that run within 1.6 dB (sample 10 at -54.0 against -52.6 dBc). The loss is therefore
+the cell's own a3 moving, in all four cells alike, through the bias lines that the replica sets.
+Even-order terms of mismatched halves meeting in the two-integrator loop play no measurable part.
+
+``python3 benches/mismatch.py groups cell GROUP ...`` ran the cell bench the same way (schematic
+gm_cell with its own bias and replica, input common mode on VCM), which gave the cell's a3 over
+a1 in the table below. The cell's nominal a3 over a1 was -0.0040 /V².
+
+.. list-table:: Cell a3 over a1 over 10 samples, mismatch in parts of the replica, four R_c segments
+   :header-rows: 1
+
+   * - Group with mismatch
+     - Mean (1/V²)
+     - Sigma (1/V²)
+     - Worst (1/V²)
+   * - bias and replica, with the draws of the run with every device
+     - -0.0068
+     - 0.0091
+     - -0.0325
+   * - replica's tail copies, VBTAIL, VBLD and VBN diodes
+     - -0.0044
+     - 0.0013
+     - -0.0072
+   * - replica's VBNC units, IREFC diode and VDREF sink
+     - -0.0040
+     - 0.0002
+     - -0.0044
+   * - replica's VSBV follower
+     - -0.0040
+     - 0.00004
+     - -0.0040
+   * - replica triode with its cascode, booster and load
+     - -0.0040
+     - 0.00002
+     - -0.0040
+   * - replica's trim mirror and legs
+     - -0.0040
+     - 0.00001
+     - -0.0040
+   * - replica's R_v
+     - -0.0040
+     - 0.00001
+     - -0.0040
+
+The operating points of those runs show the path. R_c carries the current of the cell's VBNC
+unit and its four VBN units, so Vds_c follows the VBN diode of the replica and the VBTAIL unit
+that feeds it, and the same sinks draw from S what the IREFC copy does not supply, so the pair
+current falls as Vds_c rises. The cell's a3 grew steeply with Vds_c, as the samples of the bias
+and replica group in the table below show, because the CSC device on the rising side of the
+gate swing came close to saturation. Vds_v stayed between 306 and 322 mV in every sample.
+
+.. list-table:: Cell operating point and a3 in samples of the bias and replica group, four R_c segments
+   :header-rows: 1
+
+   * - Sample
+     - Vds_c (mV)
+     - CSC pair current (uA)
+     - a3 over a1 (1/V²)
+   * - 3
+     - 313
+     - 3.31
+     - -0.0022
+   * - 2
+     - 318
+     - 3.35
+     - -0.0025
+   * - nominal
+     - 341
+     - 3.05
+     - -0.0040
+   * - 1
+     - 355
+     - 2.78
+     - -0.0055
+   * - 4
+     - 364
+     - 2.92
+     - -0.0051
+   * - 10
+     - 394
+     - 2.67
+     - -0.0325
+
+Fix
+---
+
+Two fixes were open: four times the area of the VBN and VBTAIL references (about 6 dB off the
+spread, with a cell layout change for the VBN units) or more triode margin for the CSC, which
+takes the steep part of the curve away. The second was taken, because the swing study below
+pointed to the same margin. R_c went from four to three rppd segments, which puts Vds_c near 0.26
+V. G fell by 4.2% and both capacitor banks were scaled by the same factor, so trim code 3 still
+gives 49.8 and 199.2 kHz at typical (ac bench, ``signoff sim ... ac --corner tt``, extracted
+gm_cell). With the same draws, the cell's a3 over a1 over samples 1 to 10 (cell bench, bias and
+replica group) is now -0.0015 mean and 0.0013 sigma, worst -0.0044, and with mismatch on every
+device of the cell bench -0.0017 mean, 0.0015 sigma, worst -0.0049.
+
+The filter's figures after the change are in the table below, from ``signoff sim
+signoff/railquietfilter.toml hd3`` with the extracted gm_cell (mismatch at slow and fast from
+``--corner slow --samples 10`` and ``--corner fast --samples 10``). Each replaces the figure
+with four R_c segments in the second column.
+
+.. list-table:: Filter HD3 with three R_c segments, extracted gm_cell, low range, 10 kHz
+   :header-rows: 1
+
+   * - Figure
+     - Four segments (dBc)
+     - Three segments (dBc)
+   * - 1 Vpp, typical, slow, fast
+     - -70.0, -64.3, -70.2
+     - -80.9, -75.1, -80.7
+   * - 1 Vpp, worst of both temperature ends
+     - -64.3 (slow, -40 C)
+     - -66.1 (slow, 105 C)
+   * - 1 Vpp, worst of 10 samples, typical
+     - -53.7
+     - -68.9
+   * - 1 Vpp, worst of 10 samples, slow
+     - not run
+     - -62.3
+   * - 1 Vpp, worst of 10 samples, fast
+     - not run
+     - -69.7
+   * - 2 Vpp, typical, slow, fast
+     - -49.0, -45.8, -51.6
+     - -62.9, -57.3, -64.1
+   * - 3 Vpp, typical, slow, fast
+     - -37.1, -33.1, -38.9
+     - -46.0, -37.4, -49.5
+
+Swing
+-----
+
+At 2 Vpp the filter is limited by GIN and GFB, the two cells that see the largest input. X swings
+about a quarter of Y, so GIN (on the input) and GFB (on Y) see 1.0 V differential peak and GQ and
+GI about 0.25 V. A diagnostic copy of the hd3 bench that replaced one cell at a time by a linear
+G (kept out of the project, because it uses ideal controlled sources) gave -42.9 dBc with GIN or
+GFB linear and -45.8 dBc with GQ or GI linear at slow, 2 Vpp, against -45.8 dBc for the whole
+filter, and -75.0 dBc with all four linear, which is what the CMFB amplifiers and the buffers
+leave. GIN and GFB partly cancel, because the filter's gain is the ratio of the two.
+
+With four segments the CSC device on the rising-gate side of GIN and GFB left triode at the
+2 Vpp peaks: at slow its Vdsat fell to 0.156 V against a Vds_c of 0.350 V (schematic, hd3 bench
+with probes, 2 Vpp). The cell's DC transfer to 1.0 V differential input gave -43.4 dBc at slow,
+almost all of it from the CSC pair, and the drain motion added -72.7 dBc at most. Three
+segments keep the CSC in triode over that swing. A tail 1.5 times wider (-56.7 dBc cell HD3 at
+slow, 1.0 V) left 0.108 V of S headroom with the input common mode 0.1 V high, against the 0.15 V
+of the cell_s_headroom row, and CSC units of 1.2u left 0.147 V, so neither was kept.
+
+With three segments a copy of the hd3 bench that prints every device's Vds and Vdsat over the
+last period (schematic gm_cell, kept out of the project with its scripts) gave the margins in the
+table below, the worst cell named first. The margin is Vds less Vdsat for the triode devices and
+the reverse sense for the others, so a negative figure means the device has left its region.
+
+.. list-table:: Worst margin at the output peaks, three R_c segments, schematic
+   :header-rows: 1
+
+   * - Device
+     - 2 Vpp, tt / slow / fast (mV)
+     - 3 Vpp, tt / slow / fast (mV)
+   * - CSC device, GIN
+     - +18 / -34 / +58
+     - -117 / -174 / -71
+   * - VSC device, GFB
+     - +158 / +49 / +283
+     - +7 / -113 / +136
+   * - VSC booster, GIN
+     - +82 / +1 / +167
+     - +63 / -17 / +148
+   * - CMFB sink, GI
+     - +461 / +181 / +724
+     - +228 / -16 / +478
+   * - buffer current source
+     - +388 / +297 / +503
+     - +124 / +15 / +246
+
+The CSC of GIN and GFB still leaves triode first, but at 2 Vpp only at slow and for 16% of the
+period, and the cell's DC transfer at 1.0 V differential input now gives -62.1, -55.5 and -64.1
+dBc at typical, slow and fast. At 3 Vpp (1.5 V into GIN) the cell gives -45.2, -36.0 and -49.5
+dBc, within 1.4 dB of the filter at every corner, and the drain motion stays 27 dB below that.
+At typical and fast the CSC part still leads. At slow the VSC part leads (-40.8 dBc at 1.5 V),
+because its a3 changes sign near 0.9 V and then adds to the CSC's, and beyond about 1.1 V the
+VSC device on the weak side leaves triode. Lowering Vds_c further cannot mend that, since the CSC
+at slow would need less than 0.09 V, and the VSC's Vds_v is held by its a3 sign change. The
+usable swing is therefore 2 Vpp at every corner (hd3_2vpp row). At 3 Vpp the filter reads -46.0
+dBc at typical and -49.5 dBc at fast, but -37.4 dBc at slow.
+
+HD3 over 100 samples
+--------------------
+
+``make mismatch`` runs the hd3 bench over 100 fixed-seed samples at slow and at fast and writes
+the table below. It takes about 40 minutes on 8 cores, so CI runs 10 samples at each corner.
+
+.. mismatch distribution begin
+
+.. mismatch distribution end

@@ -598,13 +598,14 @@ finish_row booster1
 finish_row booster2
 
 # ==========================================================================
-# R_c, four rppd segments in series
+# R_c, three rppd segments in series
 # ==========================================================================
-# Segments lie horizontally, joined end to end on M3 at alternate sides.
+# Segments lie horizontally, joined end to end on M3 at alternate sides, so
+# the last one ends on the right.
 set rc_y [expr {$booster_tie3_y - 2.5}]
 set rc_pitch 2.0
 set rc_end [expr {$rc_l / 2.0 + 0.24}]
-foreach index {0 1 2 3} {
+foreach index {0 1 2} {
     place xrc[expr {$index + 1}] rc_segment 0 [expr {$rc_y - $index * $rc_pitch}] 90
 }
 
@@ -615,9 +616,8 @@ proc rc_joint {x y1 y2} {
 }
 rc_joint $rc_end            $rc_y                          [expr {$rc_y - $rc_pitch}]
 rc_joint [expr {-$rc_end}]  [expr {$rc_y - $rc_pitch}]     [expr {$rc_y - 2 * $rc_pitch}]
-rc_joint $rc_end            [expr {$rc_y - 2 * $rc_pitch}] [expr {$rc_y - 3 * $rc_pitch}]
 
-set rc_bottom [expr {$rc_y - 3 * $rc_pitch}]
+set rc_bottom [expr {$rc_y - 2 * $rc_pitch}]
 tracks rc $rc_bottom {t -1.5 s -2.3}
 
 # s leaves the first segment sideways, clear of the joints below it
@@ -628,10 +628,10 @@ vwire metal3 $s_x $rc_y $track(rc,s) 0.3
 square via3 $s_x $track(rc,s) 0.15
 reached rc s $s_x
 
-square via2 [expr {-$rc_end}] $rc_bottom 0.15
-vwire metal3 [expr {-$rc_end}] $rc_bottom $track(rc,t) 0.3
-square via3 [expr {-$rc_end}] $track(rc,t) 0.15
-reached rc t [expr {-$rc_end}]
+square via2 $rc_end $rc_bottom 0.15
+vwire metal3 $rc_end $rc_bottom $track(rc,t) 0.3
+square via3 $rc_end $track(rc,t) 0.15
+reached rc t $rc_end
 finish_row rc
 
 draw_spines

@@ -90,6 +90,37 @@ class Cell(unittest.TestCase):
         self.assertEqual(status, 1)
 
 
+class Harmonics(unittest.TestCase):
+    def write(self, directory, second, third):
+        time = np.linspace(0, 800e-6, 8001)
+        phase = 2 * np.pi * 10e3 * time
+        vout = 0.5 * np.sin(phase) + second * np.cos(2 * phase) + third * np.sin(3 * phase)
+        write_table(os.path.join(directory, "hd3_out.txt"), time, vout)
+
+    def test_known_answer(self):
+        # 0.5 mV third and 5 mV second on a 0.5 V tone: -60 and -40 dBc
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 5e-3, 0.5e-3)
+            status, figures = run_post("hd3", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["out_vpp"], 1.0, delta=1e-3)
+        self.assertAlmostEqual(figures["hd2_dbc"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures["hd3_dbc"], -60.0, delta=0.05)
+
+    def test_harmonics_not_swapped(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 0.5e-3, 5e-3)
+            _, figures = run_post("hd3", directory)
+        self.assertAlmostEqual(figures["hd2_dbc"], -60.0, delta=0.05)
+        self.assertAlmostEqual(figures["hd3_dbc"], -40.0, delta=0.05)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            status, figures = run_post("hd3", directory)
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
+
 class CommonModeStep(unittest.TestCase):
     def write(self, directory, x_settle, y_settle):
         # exponential recovery of each node after the step at 20 us, with time constants
