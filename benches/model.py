@@ -13,8 +13,8 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
 from measure.deck import bench_body, committed_code, printed_value, run_deck  # noqa: E402
 from measure.model import (PARAMETER_FILE, cell_fit, compile_model, coupling_fit, cutoff_error_pct,  # noqa: E402
-                           lag_fit, model_cutoff, model_hd3, model_supply_gain, node_fit, settle_time,
-                           write_parameters)
+                           join_branches, lag_fit, model_cutoff, model_hd3, model_supply_gain, node_fit,
+                           settle_time, write_parameters)
 from measure.response import cutoff  # noqa: E402
 from measure.spectrum import hd3_dbc  # noqa: E402
 from measure.table import read_table  # noqa: E402
@@ -124,13 +124,20 @@ set num_threads=1
 op
 let vcm_v = v(vcm)
 print vcm_v
-dc vdiff -1.2 1.2 0.04
+dc vdiff 0 {CELL_PEAK} 0.04
 let iout = (i(voutp) - i(voutn)) / 2
-wrdata {name}.txt iout
+wrdata {name}_up.txt iout
+dc vdiff 0 {-CELL_PEAK} -0.04
+let iout = (i(voutp) - i(voutn)) / 2
+wrdata {name}_down.txt iout
 .endc
 .end
 """)
-    data = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 2)
+    # Each half starts from the working point at zero input, because a sweep
+    # that starts at -1.2 V finds a second state with the common source S
+    # collapsed at slow and fast and stays in it for the first few points.
+    data = join_branches(read_table(os.path.join(DIRECTORY, f"{name}_down.txt"), 2),
+                         read_table(os.path.join(DIRECTORY, f"{name}_up.txt"), 2))
     return cell_fit(data[:, 0], data[:, 1], CELL_PEAK) + (printed_value(text, "vcm_v", name),)
 
 

@@ -157,6 +157,9 @@ class Model:
         every = max(1, int(1 / (frequency * STEP * POINTS_PER_PERIOD)))
         data = run_model(self.binary, str(self.directory), name, freq=frequency, amp=amplitude, range=range_value,
                          start=settle, stop=settle + 1.05 * PERIODS / frequency, every=every)
+        if not np.all(np.isfinite(data)):
+            # beyond the fitted input range the polynomial cells can run away
+            return {"hd2": math.nan, "hd3": math.nan, "vpp": math.nan, "diverged": True}
         hd2, hd3, fundamental = harmonic_distortion(data[:, 0], data[:, 2], frequency, PERIODS)
         return {"hd2": hd2, "hd3": hd3, "vpp": 2 * fundamental}
 
@@ -266,10 +269,14 @@ def filter_two_tone(run, folder):
 # ==========================================================================
 
 def dbc(value):
+    if math.isnan(value):
+        return "diverged"
     return f"{value:.1f}" if value >= RESIDUE_DBC else f"< {RESIDUE_DBC:.0f}"
 
 
 def difference(model, transistor):
+    if math.isnan(model) or math.isnan(transistor):
+        return "n/a"
     return f"{model - transistor:+.1f}" if min(model, transistor) >= RESIDUE_DBC else "n/a"
 
 
@@ -386,8 +393,10 @@ def linearity():
 
 def linearity_text(section, models, sample, a2, points, compared, seconds):
     trim = models["tt"].values["TRIM_CODE"]
-    nominal = [point for point in points if point["run"] in NOMINAL]
-    at_sample = [point for point in points if point["run"] == sample]
+    diverged = [point for point in points if point.get("diverged")]
+    settled = [point for point in points if not point.get("diverged")]
+    nominal = [point for point in settled if point["run"] in NOMINAL]
+    at_sample = [point for point in settled if point["run"] == sample]
 
     def select(sweep, run, range_name):
         return [point for point in points if point["sweep"] == sweep and point["run"] == run
@@ -422,6 +431,12 @@ def linearity_text(section, models, sample, a2, points, compared, seconds):
                         [[f"{vpp:g}"] + [dbc(select("swing", run, name)[index]["hd3"])
                                          for run in NOMINAL for name in RANGE_NAMES]
                          for index, vpp in enumerate(SWINGS_VPP)]))
+    if diverged:
+        blocks.append(paragraph(
+            f"The model ran away at {len(diverged)} point{'s' * (len(diverged) > 1)} "
+            f"({'; '.join(point_label(point) for point in diverged)}), where the input lies beyond the range over "
+            f"which the cells' polynomial is fitted. Those points are printed as diverged and left out of the "
+            f"worst points below."))
     blocks.append(paragraph(
         f"HD3 and HD2 of the model at the mismatch sample {sample} are given in the table below, in dBc, at "
         f"the same points."))
@@ -459,7 +474,7 @@ def linearity_text(section, models, sample, a2, points, compared, seconds):
             rows.append([title, "HD3", "tt, slow, fast at 1 Vpp", dbc(worst["hd3"]), point_label(worst)])
     blocks.append(table(["Sweep", "Figure", "Fitted runs", "dBc", "Point (run, range, tone, swing)"], rows))
     residue = worst_point(nominal, "hd2")["hd2"]
-    deviation = max(abs(point["vpp"] / point["target"] - 1) for point in points)
+    deviation = max(abs(point["vpp"] / point["target"] - 1) for point in settled)
     blocks.append(paragraph(
         f"HD2 of the nominal runs stays at or below {residue:.0f} dBc, the fit's residue, and figures below "
         f"{RESIDUE_DBC:.0f} dBc are printed as that bound. The output swing of every model point lies within "

@@ -12,8 +12,9 @@ railquietfilter datasheet
 railquietfilter is a fully differential second-order Butterworth low-pass filter for the input of
 a SAR ADC on IHP SG13G2. Its cutoff is 50 kHz or 200 kHz, selected by the RANGE pin, and a 3-bit
 static trim code scales it in steps of about 4%. It runs from one analog supply of 3.0 to 3.6 V
-over -40 to 105 C, draws 1.98 mW at typical, and holds its third harmonic below -64 dBc at 1 Vpp
-differential output at every corner. The filter has no clock.
+over -40 to 105 C, draws 1.98 mW at typical, and holds its third harmonic at or below -66 dBc at
+1 Vpp differential output at every corner and both temperature ends, at or below -62 dBc over
+mismatch, and at or below -57 dBc at 2 Vpp. The filter has no clock.
 
 Each of the four transconductors is linearised by third-order cancellation between two triode
 PMOS pairs in parallel, one voltage-biased with its sources on AVDD (VSC) and one current-biased
@@ -48,8 +49,8 @@ function is
 so C2 = 2 C1 gives the Butterworth Q of 0.707, and equal cells give a DC gain of 1. RANGE
 switches both banks between four units and one, which moves the cutoff by a factor of 4 at equal
 G. The trim scales the Vds references of every cell together, and with them G and both cutoffs.
-At the committed trim code and at typical, G is 8.26 uS, the half-difference of the two output
-currents fitted by the model bench (R2 of section 4.1), and the trim bench reads 8.26 uS as
+At the committed trim code and at typical, G is 7.91 uS, the half-difference of the two output
+currents fitted by the model bench (R2 of section 4.1), and the trim bench reads 7.91 uS as
 well (R5).
 A real-number SystemVerilog model of the filter, fitted from the transistor blocks at each corner,
 is provided for system simulation (section 8).
@@ -135,7 +136,7 @@ The IP is specified for the conditions below, and every testbench of section 4 r
      - 1
      -
      - Vpp
-     - HD3 at 2 and 3 Vpp in section 5
+     - 2 Vpp held by a project row, 3 Vpp in section 5
    * - source resistance, each input
      -
      - 1
@@ -199,7 +200,7 @@ Every figure in this section is taken at trim code 3 and at the corners below.
      - -40 and 105 where a row asks
 
 The figures come from the five runs in the table below, all of the circuits that this datasheet
-describes, with the resized capacitor banks of section 6.4.
+describes, with the three-segment R_c of the CSC drain line and the banks of section 6.4.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +211,7 @@ describes, with the resized capacitor banks of section 6.4.
      - Netlist
      - Verdict
    * - R1
-     - ``signoff run signoff/railquietfilter.toml``
+     - ``signoff run signoff/railquietfilter.toml``, as run by ``.ci/run`` on a clean clone
      - filter with the extracted gm_cell, other blocks on schematic
      - SIGNOFF OPEN
    * - R2
@@ -222,8 +223,8 @@ describes, with the resized capacitor banks of section 6.4.
      - drawn gm_cell, build/gm_cell.gds
      - SIGNOFF PASS
    * - R4
-     - ``.ci/run`` on a clean clone, both configurations, 1,384 s
-     - as R1, R2 and R3
+     - ``.ci/run`` on a clean clone, both configurations, 1,592 s and 176 CPU-minutes
+     - as R1 and R3
      - SIGNOFF OPEN and SIGNOFF PASS
    * - R5
      - ``signoff sim signoff/railquietfilter.toml trim --corner tt``
@@ -235,8 +236,9 @@ every other block (bias, vds_replica, cmfb_dda, cap_bank, sf_buffer) runs on its
 noise bench runs the whole filter on its schematic, as the specification asks. The vds_loop bench
 opens the booster loops of the schematic gm_cell core, with the drawn drain wiring added as lumped
 capacitance and extracted cells as its loads. The pre-study sweeps the schematic devices alone.
-R2 runs the model bench alone at tt, slow and fast and at five mismatch samples at tt. Every
-transistor figure is taken from R1 and every model figure from R2. The Source column of each table
+R2 runs the model bench alone at tt, slow and fast and at five mismatch samples at tt, and gave
+the same figures as the model bench inside R1. Every transistor figure is taken from R1 and every
+model figure from R2. The Source column of each table
 names the run and the netlist that give the figure.
 
 Where a row runs several conditions at one corner (both ranges, both temperature ends, both
@@ -262,38 +264,38 @@ The rows of the specification are given in the table below. A stretch row gates 
      - Source
    * - ``hd3``, 1 Vpp, 10 kHz, low range (dBc)
      - at most -46
-     - -70.0
-     - -64.3
-     - -70.2
-     - 18.3 (slow, -40 C)
+     - -80.9
+     - -75.1
+     - -80.7
+     - 29.1 (slow, -40 C)
      - R1, extracted gm_cell
    * - ``hd3_gain_over_csc``, below the CSC-only filter (dB)
      - at least 6
-     - 17.0
+     - 27.5
      - not run
      - not run
-     - 11.0 (tt, 27 C)
+     - 21.5 (tt, 27 C)
      - R1, extracted gm_cell, CSC-only twin on schematic
    * - ``hd3_stretch`` (dBc)
      - at most -55 (stretch)
-     - -70.0
-     - -64.3
-     - -70.2
-     - 9.3 (slow, -40 C)
+     - -80.9
+     - -75.1
+     - -80.7
+     - 20.1 (slow, -40 C)
      - R1, extracted gm_cell
    * - ``supply_rejection`` at 1 MHz, worst of 20 samples (dB)
      - at least 40
-     - 44.8
+     - 45.8
      - not run
      - not run
-     - 4.8 (tt, high range, sample 14)
+     - 5.8 (tt, high range, sample 12)
      - R1, extracted gm_cell
    * - ``supply_rejection_stretch`` (dB)
      - at least 50 (stretch)
-     - 44.8
+     - 45.8
      - not run
      - not run
-     - -5.2 (tt, high range, sample 14), missed
+     - -4.2 (tt, high range, sample 12), missed
      - R1, extracted gm_cell
    * - ``cutoff_low`` (kHz)
      - 42.5 to 57.5
@@ -304,23 +306,23 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``cutoff_high`` (kHz)
      - 170 to 230
-     - 199.0
+     - 199.2
      - not run
      - not run
-     - 29.0 (tt, 27 C)
+     - 29.2 (tt, 27 C)
      - R1, extracted gm_cell
    * - ``cutoff_low_spread`` at -40 C and 105 C (kHz)
      - no limit
-     - 64.3 and 38.4
-     - 59.9 and 35.5
-     - 68.5 and 41.1
+     - 64.2 and 38.4
+     - 59.7 and 35.5
+     - 68.4 and 41.1
      - no limit
      - R1, extracted gm_cell
    * - ``cutoff_high_spread`` at -40 C and 105 C (kHz)
      - no limit
-     - 256.9 and 153.5
-     - 238.7 and 141.6
-     - 274.5 and 164.6
+     - 256.8 and 153.8
+     - 238.5 and 141.8
+     - 274.4 and 165.0
      - no limit
      - R1, extracted gm_cell
    * - passband peaking, low range, over 27 C and both temperature ends (dB)
@@ -332,24 +334,24 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1 ac tables, extracted gm_cell
    * - passband peaking, high range, over 27 C and both temperature ends (dB)
      - no row in R1
-     - 0.0004
+     - 0.0005
      - none
-     - 0.007
+     - 0.008
      - not judged
      - R1 ac tables, extracted gm_cell
    * - ``passband_gain`` at 1 kHz, both ranges (dB)
      - -1 to 0.5
-     - -0.046
+     - -0.047
      - not run
      - not run
-     - 0.546 (tt, low range)
+     - 0.547 (tt, low range)
      - R1, extracted gm_cell
    * - ``noise``, 1 kHz to cutoff, low range (uVrms)
      - at most 150
      - not judged
-     - 120.1 at 105 C
+     - 125.6 at 105 C
      - not judged
-     - 29.9 (slow, 105 C)
+     - 24.4 (slow, 105 C)
      - R1, schematic
    * - ``power``, both ranges (mW)
      - at most 2.4
@@ -360,55 +362,54 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``cmfb_pm``, both loops, both ranges (deg)
      - at least 55
-     - 63.1
-     - 65.1
-     - 60.2
-     - 5.2 (fast, high range)
+     - 63.5
+     - 64.4
+     - 60.7
+     - 5.7 (fast, high range)
      - R1, extracted gm_cell
    * - ``vds_loop_pm``, replica and cell boosters (deg)
      - at least 55
+     - 66.3
      - 61.0
-     - 58.6
-     - 65.9
-     - 3.6 (slow, CSC booster loop)
+     - 69.2
+     - 6.0 (slow, CSC booster loop)
      - R1, schematic core, loops opened
    * - ``startup``, both ranges (us)
      - at most 100
-     - 14.5
+     - 14.6
      - 18.7
-     - 12.3
+     - 12.5
      - 81.3 (slow, low range)
      - R1, extracted gm_cell
    * - ``function``, 10 kHz gain after start-up (dB)
      - -1.5 to 0.5
-     - -0.026
-     - -0.038
-     - -0.015
-     - 0.515 (fast, low range)
+     - -0.027
+     - -0.040
+     - -0.016
+     - 0.516 (fast, low range)
      - R1, extracted gm_cell
    * - ``model_cutoff``, both ranges (%)
      - at most 5
-     - 0.173
-     - 0.337
-     - 0.374
-     - 4.626 (fast, high range)
+     - 0.182
+     - 0.387
+     - 0.431
+     - 4.569 (fast, high range)
      - R2, model against the extracted gm_cell filter
 
 The passband peaking is the largest rise of the differential gain above its value at 100 Hz, read
-from the ac tables of R1 at each corner and at both of its temperature ends. The high range is
-flat, with at most 0.007 dB at fast and none at slow, and the low range rises by at most 0.032 dB
-below 20 kHz. The banks that this datasheet describes replaced banks whose high range peaked by
-0.49 dB at 95 kHz at typical, which is not a Butterworth response (railquietfilter design notes,
-section 6). The project row ``passband_peaking`` (at most 0.1 dB, both ranges, both temperature
-ends) holds this in R4, with 0.032 dB at worst. R4 repeated every other figure of R1 and R2 to the
-printed digit.
+from the ac tables of R1 at both temperature ends of each corner (row ``passband_peaking``). The
+high range is flat, with at most 0.008 dB at fast and none at slow, and the low range rises by at
+most 0.032 dB below 20 kHz. The banks that this datasheet describes follow banks whose high range
+peaked by 0.49 dB at 95 kHz at typical, which is not a Butterworth response (railquietfilter
+design notes, section 6). The project row ``passband_peaking`` (at most 0.1 dB, both ranges, both
+temperature ends) holds this with 0.032 dB at worst.
 
 The noise bench also runs at the other corners for its operating-point rows, and the same
-integration gives 96.3 uVrms at tt, 74.4 uVrms at slow, -40 C, and 128.2 uVrms at fast
-(R1, schematic). The fast corner is thus the noisiest that R1 simulated, 21.8 uVrms under the limit,
+integration gives 100.8 uVrms at tt, 77.9 uVrms at slow, -40 C, and 133.9 uVrms at fast
+(R1, schematic). The fast corner is thus the noisiest that R1 simulated, 16.1 uVrms under the limit,
 although the row is judged at slow, 105 C only. At typical the supply current is 601 uA in both
 ranges (power bench, R1). At the fast corner the replica loop of the vds_loop bench prints
-427.3 degrees, a margin that has wrapped past a full turn because the self-biased current loop of
+427.5 degrees, a margin that has wrapped past a full turn because the self-biased current loop of
 the replica has a right-half-plane pole. The replica's closed loop settles in the startup bench at
 every corner, from the supply ramp and from both wrong states (railquietfilter design notes,
 section 3).
@@ -432,10 +433,10 @@ notes rely on. They are given in the table below, all from R1.
      - Source
    * - ``hd3_temperature_ends``, at -40 C and 105 C (dBc)
      - at most -46
-     - -64.9
-     - -64.3
-     - -64.4
-     - 18.3 (slow, -40 C)
+     - -78.4
+     - -66.1
+     - -77.5
+     - 20.1 (slow, 105 C)
      - R1, extracted gm_cell
    * - ``prestudy_vsc_a3_sign``, at -40 C and 105 C
      - at least 1
@@ -460,59 +461,59 @@ notes rely on. They are given in the table below, all from R1.
      - R1, schematic devices
    * - ``cell_hd3``, gm_cell DC transfer (dBc)
      - at most -68
-     - -67.8
-     - -67.1
-     - -66.9
-     - -1.1 (fast, -40 C, input +0.1 V), missed
+     - -70.0
+     - -69.0
+     - -69.2
+     - 1.0 (slow, -40 C, input +0.1 V)
      - R1, extracted gm_cell
    * - ``cell_drain_hd3`` (dBc)
      - at most -70
-     - -96.7
-     - -87.4
-     - -94.4
-     - 17.4 (slow, -40 C, input on VCM)
+     - -94.0
+     - -87.3
+     - -92.3
+     - 17.3 (slow, -40 C, input on VCM)
      - R1, extracted gm_cell
    * - ``cell_g_error`` (%)
      - -2 to 2
-     - -0.14
-     - -0.31
-     - -0.10
-     - 1.69 (slow, 105 C, input on VCM)
+     - -0.15
+     - -0.33
+     - -0.11
+     - 1.67 (slow, 105 C, input on VCM)
      - R1, extracted gm_cell
    * - ``cell_csc_current_bias`` (%)
      - at most 5
-     - 0.96
-     - 1.04
-     - 0.92
-     - 3.96 (slow, -40 C, input +0.1 V)
+     - 1.29
+     - 1.44
+     - 1.19
+     - 3.56 (slow, -40 C, input +0.1 V)
      - R1, extracted gm_cell
    * - ``cell_s_headroom`` (V)
      - at least 0.15
-     - 0.29
-     - 0.29
-     - 0.30
-     - 0.14 (slow, -40 C, input +0.1 V)
+     - 0.22
+     - 0.21
+     - 0.23
+     - 0.06 (slow, -40 C, input +0.1 V)
      - R1, extracted gm_cell
    * - ``cmfb_step_settle`` (us)
      - at most 10
-     - 7.2
-     - 8.8
-     - 5.8
-     - 1.2 (slow, low range)
+     - 7.3
+     - 8.7
+     - 5.9
+     - 1.3 (slow, low range)
      - R1, extracted gm_cell
    * - ``cmfb_step_undershoot`` (%)
      - at most 20
      - 0.005
-     - 0.092
+     - 0.097
      - 0.000
-     - 19.91 (slow, high range)
+     - 19.90 (slow, low range)
      - R1, extracted gm_cell
    * - ``startup_wrong_state`` (us)
      - at most 100
-     - 42.4
+     - 42.0
      - 48.9
-     - 44.6
-     - 51.2 (slow, high range)
+     - 44.8
+     - 51.1 (slow, low range)
      - R1, extracted gm_cell
    * - ``trim_code``, committed less searched
      - 0
@@ -523,17 +524,17 @@ notes rely on. They are given in the table below, all from R1.
      - R1, extracted gm_cell
    * - ``trim_span`` (%)
      - at least 12
-     - 12.3
+     - 12.4
      - not run
      - not run
-     - 0.3 (tt, 27 C)
+     - 0.4 (tt, 27 C)
      - R1, extracted gm_cell
    * - ``trim_step`` (%)
      - at most 4
-     - 4.67
+     - 4.70
      - not run
      - not run
-     - -0.67 (tt, code 0 to 1), missed
+     - -0.70 (tt, code 0 to 1), missed
      - R1, extracted gm_cell
    * - ``op_ac_x_cm`` (mV)
      - -50 to 50
@@ -561,7 +562,7 @@ notes rely on. They are given in the table below, all from R1.
      - 1.14
      - 1.23
      - 1.03
-     - 0.37 (slow, high range)
+     - 0.37 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_supply_x_cm`` (mV)
      - -50 to 50
@@ -589,21 +590,21 @@ notes rely on. They are given in the table below, all from R1.
      - 1.14
      - 1.23
      - 1.03
-     - 0.37 (slow, high range)
+     - 0.37 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_noise_x_cm`` (mV)
      - -50 to 50
      - 0.42
-     - 0.51
+     - 0.50
      - 0.33
-     - 49.49 (slow, -40 C)
+     - 49.50 (slow, -40 C)
      - R1, schematic
    * - ``op_noise_y_cm`` (mV)
      - -50 to 50
      - 0.42
-     - 0.51
+     - 0.49
      - 0.33
-     - 49.49 (slow, -40 C)
+     - 49.51 (slow, -40 C)
      - R1, schematic
    * - ``op_noise_cmfb_x`` (V)
      - 0.6 to 1.6
@@ -621,31 +622,31 @@ notes rely on. They are given in the table below, all from R1.
      - R1, schematic
    * - ``op_cmfb_x_cm`` (mV)
      - -50 to 50
-     - 8.00
-     - 23.58
+     - 8.50
+     - 24.61
      - 0.33
-     - 26.42 (slow, high range)
+     - 25.39 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_cmfb_y_cm`` (mV)
      - -50 to 50
-     - 9.03
-     - 27.61
+     - 9.53
+     - 28.70
      - 0.33
-     - 22.39 (slow, high range)
+     - 21.30 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_cmfb_cmfb_x`` (V)
      - 0.6 to 1.6
      - 1.14
      - 1.23
      - 1.03
-     - 0.37 (slow, low range)
+     - 0.37 (slow, high range)
      - R1, extracted gm_cell
    * - ``op_cmfb_cmfb_y`` (V)
      - 0.6 to 1.6
      - 1.14
      - 1.23
      - 1.03
-     - 0.37 (slow, low range)
+     - 0.37 (slow, high range)
      - R1, extracted gm_cell
    * - ``op_vds_loop_vds_v``, replica (mV)
      - 250 to 420
@@ -663,43 +664,57 @@ notes rely on. They are given in the table below, all from R1.
      - R1, schematic core, loops opened
    * - ``hd3_mismatch``, 10 samples (dBc)
      - at most -46
-     - -53.7
-     - not run
-     - not run
-     - 7.7 (sample 10)
+     - -68.9
+     - -62.3
+     - -69.7
+     - 16.3 (slow, sample 10)
      - R1, extracted gm_cell
    * - ``output_cm_mismatch``, 20 samples a range (mV)
      - -50 to 50
-     - 4.2
+     - 4.5
      - not run
      - not run
-     - 45.8 (sample 10, both ranges)
+     - 45.5 (sample 18, high range)
      - R1, extracted gm_cell
    * - ``output_offset_mismatch``, 20 samples a range (mV)
      - -10 to 10
-     - 16.2
+     - 12.4
      - not run
      - not run
-     - -6.2 (sample 13, both ranges), missed
+     - -2.4 (sample 13, high range), missed
      - R1, extracted gm_cell
-   * - ``hd3_swing`` at 2 Vpp (dBc)
+   * - ``cell_a3_mean``, a3 over a1, mean of 10 samples (1/V²)
      - no limit
-     - -49.0
-     - -45.8
-     - -51.6
+     - -0.0016
+     - not run
+     - not run
      - no limit
+     - R1, extracted gm_cell
+   * - ``cell_a3_sigma``, a3 over a1, sigma of 10 samples (1/V²)
+     - no limit
+     - 0.0014
+     - not run
+     - not run
+     - no limit
+     - R1, extracted gm_cell
+   * - ``hd3_2vpp``, 2 Vpp (dBc)
+     - at most -50
+     - -62.9
+     - -57.3
+     - -64.1
+     - 7.3 (slow, -40 C)
      - R1, extracted gm_cell
    * - ``hd3_swing`` at 3 Vpp (dBc)
      - no limit
-     - -37.1
-     - -33.1
-     - -38.9
+     - -46.0
+     - -37.4
+     - -49.5
      - no limit
      - R1, extracted gm_cell
    * - ``noise_largest_share``, VSC devices (%)
      - no limit
      - not run
-     - 52.2 at 105 C
+     - 52.0 at 105 C
      - not run
      - no limit
      - R1, schematic
@@ -713,26 +728,50 @@ notes rely on. They are given in the table below, all from R1.
    * - ``noise_third_share``, booster loads (%)
      - no limit
      - not run
-     - 12.8 at 105 C
+     - 12.7 at 105 C
      - not run
      - no limit
      - R1, schematic
 
-Three project rows miss their limits: ``cell_hd3``, ``trim_step`` and ``output_offset_mismatch``.
-Each stands on the pending list after the attempts recorded in the railquietfilter design notes,
-section 3, and section 9 gives the reasons. The filter's HD3 holds with 18.3 dB of margin at every
-corner and with 7.7 dB under mismatch, so the missed cell budget does not bring the filter near
-its limit.
+Two project rows miss their limits: ``trim_step`` and ``output_offset_mismatch``. Each stands on
+the pending list after the attempts recorded in the railquietfilter design notes, section 3, and
+section 9 gives the reasons. The ``cell_hd3`` row, missed until R_c went to three segments, now
+holds with 1.0 dB of margin, and the filter's HD3 holds with 20.1 dB of margin at every corner
+and both temperature ends and with 16.3 dB under mismatch.
 
-4.4 Model rows
+4.4 HD3 over mismatch
+---------------------
+
+Mismatch moves the filter's HD3 through the cell's a3, in all four cells alike, by way of the
+bias lines that the Vds replica sets (railquietfilter design notes, section 7). The worst of 10
+fixed-seed samples is -68.9 dBc at tt, -62.3 dBc at slow and -69.7 dBc at fast (R1, extracted
+gm_cell, row ``hd3_mismatch``), sample 10 in each case. Over the same seeds the cell bench at tt
+gives a mean a3 over a1 of -0.0016 /V² and a standard deviation of 0.0014 /V² (rows
+``cell_a3_mean`` and ``cell_a3_sigma``), against -0.00104 /V² for the same extracted cell
+without mismatch (``signoff sim signoff/railquietfilter.toml cell --corner tt --at incm=0
+--at temp=27 --samples 0``).
+
+A 3-sigma estimate of the filter's HD3 at tt follows from these figures. The filter's HD3
+amplitude scales with the magnitude of the cell's a3, because the four cells move together, so
+the estimate is the nominal -80.9 dBc raised by 20 log10 of (|mean| + 3 sigma) over the nominal
+magnitude, (0.00161 + 3 x 0.00136) / 0.00104 = 5.5, which gives -66.1 dBc. The method overstates
+sample 10, whose cell a3 of -0.00495 /V² predicts -67.3 dBc against the -68.9 dBc that the filter
+gives, so it errs on the safe side. At slow and fast the distribution of ``make mismatch`` over
+100 samples stands in for the estimate (railquietfilter design notes, section 7), and it is given
+in the table below.
+
+.. mismatch datasheet begin
+
+.. mismatch datasheet end
+
+4.5 Model rows
 --------------
 
 The model of section 8 is judged against the transistor filter by the specification's
 ``model_cutoff`` row and described by the project's model rows. Every model figure below is from
 R2, and every transistor figure from R1. The model bench of R2 runs its own transistor decks of
 the filter beside the model, and they gave the same cutoffs, HD3 and supply rejection as R1 to the
-printed digits. R1 ran the model bench as well, with an earlier version of the fit, and its model
-figures are not used.
+printed digits.
 
 The cutoffs of the model and of the transistors at each corner and range are given in the table
 below. The error is the model's cutoff less the transistors', over the transistors', and the
@@ -750,44 +789,44 @@ margin is the distance of its magnitude from the 5 % limit of ``model_cutoff``.
      - Margin against 5 % (%)
    * - tt
      - low
-     - 49.874
-     - 49.788
-     - 0.173
-     - 4.827
+     - 49.859
+     - 49.768
+     - 0.182
+     - 4.818
    * - tt
      - high
-     - 199.214
-     - 199.011
-     - 0.102
-     - 4.898
+     - 199.433
+     - 199.157
+     - 0.139
+     - 4.861
    * - slow
      - low
-     - 60.021
-     - 59.868
-     - 0.256
-     - 4.744
+     - 59.655
+     - 59.744
+     - -0.149
+     - 4.851
    * - slow
      - high
-     - 237.926
-     - 238.730
-     - -0.337
-     - 4.663
+     - 237.582
+     - 238.505
+     - -0.387
+     - 4.613
    * - fast
      - low
-     - 41.164
-     - 41.053
-     - 0.272
-     - 4.728
+     - 41.229
+     - 41.113
+     - 0.281
+     - 4.719
    * - fast
      - high
-     - 165.192
-     - 164.577
-     - 0.374
-     - 4.626
+     - 165.719
+     - 165.008
+     - 0.431
+     - 4.569
 
-The row is met with 4.626 % of margin at fast in the high range. The row is judged at the three
+The row is met with 4.569 % of margin at fast in the high range. The row is judged at the three
 corners only. Over the five mismatch samples at tt the model's cutoffs differ from those of the
-bench's own transistor decks by up to 2.27 % (tt_sample_2, high range), for the reason given with
+bench's own transistor decks by up to 2.10 % (tt_sample_3, high range), for the reason given with
 the supply rejection below.
 
 The HD3 at 1 Vpp differential output, 10 kHz, low range, is given in the table below for the
@@ -804,17 +843,21 @@ output came out at 1.014 to 1.016 Vpp.
      - Transistors, R1 (dBc)
      - Model less transistors (dB)
    * - tt
-     - -69.85
-     - -70.03
-     - +0.18
+     - -81.69
+     - -80.85
+     - -0.84
    * - slow
-     - -63.71
-     - -64.26
-     - +0.54
+     - -75.75
+     - -75.08
+     - -0.67
    * - fast
-     - -70.93
-     - -70.22
-     - -0.71
+     - -81.47
+     - -80.72
+     - -0.75
+
+The model bench fits the cell's DC transfer from two sweeps that leave zero input in opposite
+directions, because a single sweep from -1.2 V found a second state of the cell with its common
+source collapsed at slow and fast (railquietfilter design notes, section 7).
 
 The supply rejection at 1 MHz of the first five mismatch samples at tt is given in the table below,
 for the model (rows ``model_supply_rejection_low`` and ``model_supply_rejection_high``) and for the
@@ -831,41 +874,41 @@ transistors (rows ``supply_rejection`` of R1 and ``model_bench_supply_rejection_
      - Model, high range (dB)
      - Transistors, high range (dB)
    * - 1
-     - 66.9
-     - 74.3
-     - 53.0
-     - 52.1
+     - 67.5
+     - 64.6
+     - 52.7
+     - 49.7
    * - 2
-     - 68.9
-     - 70.9
-     - 51.8
-     - 53.1
+     - 76.0
+     - 63.6
+     - 57.2
+     - 48.0
    * - 3
-     - 66.2
-     - 71.3
-     - 50.6
-     - 61.2
+     - 71.6
+     - 62.1
+     - 56.1
+     - 47.7
    * - 4
-     - 65.9
-     - 71.1
-     - 50.4
-     - 60.7
+     - 72.5
+     - 70.1
+     - 55.7
+     - 53.8
    * - 5
-     - 79.4
-     - 68.5
-     - 59.6
-     - 54.0
+     - 77.6
+     - 63.6
+     - 64.7
+     - 56.0
    * - worst of 5
-     - 65.9
-     - 68.5
-     - 50.4
-     - 52.1
+     - 67.5
+     - 62.1
+     - 52.7
+     - 47.7
 
 The mismatch of a sample is drawn anew in every deck, so the single cell and the nodes that the
 model is fitted from and the whole transistor filter of the same sample hold different draws, and
-the two agree in spread and not sample by sample. The model's worst of five lies 2.6 dB below the
-transistors' in the low range and 1.7 dB below in the high range, so it errs on the pessimistic
-side.
+the two agree in spread and not sample by sample. The model's worst of five lies 5.4 dB above the
+transistors' in the low range and 5.0 dB above in the high range, so it errs on the optimistic
+side, and the supply rejection of the transistors in section 4.2 is the figure to design with.
 
 5. Typical curves
 =================
@@ -895,8 +938,10 @@ each plot's title names its run and netlist.
    mismatch samples of each range at tt, extracted gm_cell, supply bench of R1. The worst sample
    of each range is marked, and the row is judged at 1 MHz.
 
-At 2 Vpp the HD3 is -45.8 dBc at slow and -49.0 dBc at typical, and at 3 Vpp it reaches
--33.1 dBc at slow (R1).
+At 2 Vpp the HD3 is -57.3 dBc at slow and -62.9 dBc at typical, within the project's -50 dBc
+(row ``hd3_2vpp``), and at 3 Vpp it reaches -37.4 dBc at slow (R1). At 3 Vpp the CSC devices of
+GIN and GFB leave triode at every corner, and at slow the VSC devices and their boosters follow
+(railquietfilter design notes, section 7).
 
 6. Application notes
 ====================
@@ -921,8 +966,9 @@ has not been characterised.
 
 The input common mode must stay within 0.1 V of VCM. The crossing runs at typical with the input
 common mode 0.1 V high and 0.1 V low give the figures below (railquietfilter design notes,
-section 4, extracted gm_cell). They were made before the capacitor banks were resized, so the
-passband gain and filter HD3 are of the earlier banks. The cell figures do not involve the banks.
+section 4, extracted gm_cell). They were made before the capacitor banks were resized and before
+R_c went to three segments, so every figure in it is of the earlier design. The cell_hd3 and
+cell_s_headroom rows of section 4.3 give the present cell with the input common mode 0.1 V high.
 
 .. list-table::
    :header-rows: 1
@@ -973,17 +1019,17 @@ simulation.
 
 RANGE selects the cutoff. At 0 every unit of both capacitor banks is connected (50 kHz), and at
 1 only the fixed unit remains and the idle units are parked on VCM (200 kHz). The C1 bank has
-switched units of 58.7 um square and a fixed unit of 37 um square, and the C2 bank has switched
-units of 78.25 um square and a fixed unit of 74.4 um square. With the capacitance at X and Y that
+switched units of 57.46 um square and a fixed unit of 35.07 um square, and the C2 bank has
+switched units of 76.59 um square and a fixed unit of 72.51 um square. With the capacitance at X and Y that
 does not switch, this sets C1/C2 to 0.54 in the low range and 0.48 in the high range (model fit
 of R2 at tt), where the cells' lag would otherwise raise Q and peak the response (railquietfilter
-design notes, section 6). The two cutoffs are 49.8 and 199.0 kHz at typical (R1), a ratio of 4.0,
+design notes, section 6). The two cutoffs are 49.8 and 199.2 kHz at typical (R1), a ratio of 4.0,
 and both ranges draw the same power.
 
 TRIM2 to TRIM0 form a binary code that scales the Vds references of all four cells, and with
 them G and both cutoffs. Code 3 (011) is committed, every figure of section 4 is taken at it,
 and the code is held at every corner. The trim does not correct the spread over process and
-temperature (section 4.2), which is 35.5 to 68.5 kHz in the low range at code 3. The code and
+temperature (section 4.2), which is 35.5 to 68.4 kHz in the low range at code 3. The code and
 the low-range cutoff at typical, 27 C, are given in the table below (trim bench, extracted
 gm_cell: G from R5, the cutoffs from R1, which R5 repeated to the printed digit).
 
@@ -997,40 +1043,40 @@ gm_cell: G from R5, the cutoffs from R1, which R5 repeated to the printed digit)
      - Cutoff, low range (kHz)
    * - 0
      - 000
-     - 7.25
-     - 43.761
+     - 6.93
+     - 43.714
    * - 1
      - 001
-     - 7.59
-     - 45.803
+     - 7.26
+     - 45.768
    * - 2
      - 010
-     - 7.92
-     - 47.852
+     - 7.58
+     - 47.830
    * - 3
      - 011
-     - 8.26
-     - 49.894
+     - 7.91
+     - 49.888
    * - 4
      - 100
-     - 8.60
-     - 51.940
+     - 8.23
+     - 51.950
    * - 5
      - 101
-     - 8.93
-     - 53.995
+     - 8.56
+     - 54.021
    * - 6
      - 110
-     - 9.27
-     - 56.061
+     - 8.89
+     - 56.102
    * - 7
      - 111
-     - 9.61
-     - 58.145
+     - 9.21
+     - 58.199
 
-The trim reaches 12.3% below and 16.5% above code 3, and its steps lie between 3.72% and 4.67%,
+The trim reaches 12.4% below and 16.7% above code 3, and its steps lie between 3.74% and 4.70%,
 the largest from code 0 to code 1. The trim bench runs its own filter deck, and at code 3 it reads
-0.1 kHz above the ac bench's 49.8 kHz. RANGE and the trim pins are static and are buffered by
+0.12 kHz above the ac bench's 49.77 kHz. RANGE and the trim pins are static and are buffered by
 transistor inverters inside the IP. Their switching while the filter runs has not been
 simulated.
 
@@ -1059,9 +1105,9 @@ check (railquietfilter design notes, section 5).
    * - Figure
      - Value
    * - area
-     - 117.2 um by 142.2 um, 16,661 um²
+     - 117.2 um by 140.2 um, 16,427 um²
    * - wiring capacitance, C-only extraction
-     - 1,235 fF in all
+     - 1,220 fF in all
    * - kit DRC, KLayout deck
      - 0 errors
    * - LVS
@@ -1071,22 +1117,23 @@ check (railquietfilter design notes, section 5).
    * - wide-metal spacing, Metal5 beside plates over 10 um
      - 0.600 um (at least 0.6 um)
    * - ``cell_g_error``, G of the extracted cell against its ideal-drain twin
-     - -0.31% worst over the corners
+     - -0.33% worst over the corners
 
 The extracted wiring is 42 to 44 fF on the inputs, 64 to 69 fF on the outputs, 99 to 107 fF on
 the booster gates and 114 to 123 fF on the triode drains, most of it from the Metal5 spines and
 Metal4 tracks over the devices. The capacitor banks, the CMFB amplifiers, the bias, the replica
 and the buffers are not drawn yet, so the area of the whole IP is not known.
 
-Matching sets three figures of section 4. The differential output offset reaches 16.2 mV over 40
-samples against the project's 10 mV, with a standard deviation of 8.2 mV over the 20 samples of
+Matching sets three figures of section 4. The differential output offset reaches 12.4 mV over 40
+samples against the project's 10 mV, with a standard deviation of 6.4 mV over the 20 samples of
 one range (R1). A triode device's current is about 2.3 V times its gm, so a 0.3% beta mismatch is
 already 7 mV at the input, and the sinks and the boosters add to it. Four times the area of the
 VSC devices, of the sinks, or of the sinks and boosters gave standard deviations of 7.1, 6.2 and
 5.6 mV on the schematic in earlier runs, and none was kept (railquietfilter design notes,
 section 3). The same cell mismatch turns the common mode of X, which follows AVDD, into a
-differential signal and sets the supply rejection (44.8 dB worst, R1). Under mismatch the HD3 at
-typical spreads from -77.2 to -53.7 dBc over 10 samples (R1).
+differential signal and sets the supply rejection (45.8 dB worst, R1). Under mismatch the HD3
+spreads from -90.5 to -68.9 dBc at typical, -79.2 to -62.3 dBc at slow and -87.6 to -69.7 dBc at
+fast over 10 samples (R1, section 4.4).
 
 8. Use of the model
 ===================
@@ -1240,8 +1287,8 @@ The main fitted values of R2 at trim code 3 are given in the table below.
      - 0.913
      - 0.675
 
-Its accuracy against the transistors is given in section 4.4. The cutoff lies within 0.374 % at
-every corner and range, and the HD3 at 1 Vpp within 0.71 dB.
+Its accuracy against the transistors is given in section 4.5. The cutoff lies within 0.431 % at
+every corner and range, and the HD3 at 1 Vpp within 0.84 dB.
 
 8.4 What the model does not hold
 --------------------------------
@@ -1282,7 +1329,7 @@ applied to a copy of the project, and each was caught as the table below gives.
    * - CMFB compensation capacitor drawn at a quarter of its area
        (tests/faults/small_cmfb_compensation.patch)
      - R1
-     - ``cmfb_pm``, 39.9 degrees at fast in the low range against at least 55
+     - ``cmfb_pm``, 40.8 degrees at fast in the low range against at least 55
    * - RANGE pin of the Y bank wired to AVSS in the core, so C2 keeps all four units in the high
        range (tests/faults/bank_wiring.patch)
      - R4
@@ -1298,8 +1345,8 @@ transistor filter's high range falls to about a fifth of the model's.
 
 The railquietfilter linearity records, sections 2 and 3, hold the long distortion records of
 ``make linearity`` and ``make spectrum``, made through the model of R2 with transistor points at
-tt and at one mismatch sample in the low range. At 2 Vpp and 10 kHz the model's HD3 lies 0.0 dB
-from the transistors', and IM3 of the two-tone record within 0.9 dB. Model figures above 2.4 Vpp
+tt and at one mismatch sample in the low range. At 2 Vpp and 10 kHz the model's HD3 lies 0.4 dB
+from the transistors', and IM3 of the two-tone record within 3.4 dB. Model figures above 2.4 Vpp
 lie outside the range over which the cells are fitted.
 The crossing runs of each block's shortest bench at the corners of the specification's ranges are
 recorded in the railquietfilter design notes, section 4, repeated on the resized banks with all
@@ -1313,11 +1360,13 @@ The parts below were not run or are not built.
 - The sensitivity to IBIAS, a source impedance other than 1 kOhm, the sampling capacitor's charge
   kick and the switching of RANGE or TRIM while the filter runs.
 - HD3 and noise of the transistors in the high range, and power at slow and fast.
-- Mismatch at the slow and fast corners, since mismatch is sampled at typical only.
+- Mismatch at the slow and fast corners for every row but ``hd3_mismatch``: the supply rejection,
+  the output offset and common mode and the cell's a3 spread are sampled at typical only.
 - The model at the temperature ends, and its HD3 against the transistors above 2 Vpp.
 
 The hd3_csc, cmfb, vds_loop, startup and cell benches reach some of their operating points
-through ngspice's transient fallback. The operating-point rows of the small-signal benches hold
+through ngspice's transient fallback, and so does one hd3 run (slow, mismatch sample 10), whose
+1.014 Vpp output and -80.7 dBc HD2 show the working state. The operating-point rows of the small-signal benches hold
 every common mode and control voltage in range, so a latched state would fail them.
 
 The pending list, signoff/pending, stands as in the table below.
@@ -1329,13 +1378,9 @@ The pending list, signoff/pending, stands as in the table below.
    * - Item
      - Reason
    * - ``railquietfilter:spec:trim_step``
-     - 4.67% from code 0 to code 1 at typical after three recorded attempts. Additive binary legs
+     - 4.70% from code 0 to code 1 at typical after three recorded attempts. Additive binary legs
        make the lowest code's step the largest, and a 12% span both ways in seven steps needs
        steps within 3.85 to 4.0% at every code.
-   * - ``railquietfilter:spec:cell_hd3``
-     - -66.9 dBc at fast, -40 C, input common mode +0.1 V against -68 after four recorded CSC
-       widths. The filter's hd3 rows hold with 18 dB of margin at every corner and 7.7 dB over
-       10 mismatch samples.
    * - ``railquietfilter:spec:output_offset_mismatch``
-     - 16.2 mV worst of 40 samples against 10 after three recorded attempts. The triode conversion
-       devices, the boosters and the sinks share the offset.
+     - 12.4 mV worst of 40 samples (6 outside) against 10 after three recorded attempts. The
+       triode conversion devices, the boosters and the sinks share the offset.

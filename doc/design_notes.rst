@@ -12,7 +12,7 @@ railquietfilter design notes
 The prestudy command bench sweeps one sg13_hv PMOS in triode and each whole pair around its bias,
 drains on ideal sources, and fits a1 and a3 of the differential current by least squares (fifth
 order, odd terms kept). The devices are the cell's own: the VSC (two units of w 2.48u, l 4u) at
-Vds_v 0.30 V with its sources on AVDD, and the CSC (two units of w 1.65u, l 16u) at Vds_c 0.30 V
+Vds_v 0.30 V with its sources on AVDD, and the CSC (two units of w 1.65u, l 16u) at Vds_c 0.26 V
 on a PMOS tail (w 16.5u, l 2u, two fingers) mirrored from a fixed current, its drains held at
 the common source less Vds_c. The gates sit on the VCM that the bias block gives at each corner.
 The table below gives a3/a1 of each pair, counted with the differential current positive in the
@@ -34,49 +34,49 @@ from the schematic, by the full ``signoff run`` at both temperature ends of each
    * - tt, 27 C
      - 1.90
      - +0.00199
-     - -0.0333
+     - -0.0294
      - 0.558
      - 0.455
      - 1.40
    * - tt, -40 C
      - 1.82
      - +0.00232
-     - -0.0473
+     - -0.0485
      - 0.501
      - 0.468
      - 1.25
    * - tt, 105 C
      - 2.00
      - +0.00155
-     - -0.0170
+     - -0.0152
      - 0.629
      - 0.442
      - 1.57
    * - slow, -40 C
      - 1.89
      - +0.00223
-     - -0.0374
+     - -0.0468
      - 0.504
      - 0.460
      - 1.26
    * - slow, 105 C
      - 2.08
      - +0.00156
-     - -0.0157
+     - -0.0141
      - 0.640
      - 0.439
      - 1.60
    * - fast, -40 C
      - 1.74
      - +0.00192
-     - -0.0684
+     - -0.0495
      - 0.488
      - 0.466
      - 1.22
    * - fast, 105 C
      - 1.92
      - +0.00122
-     - -0.0187
+     - -0.0166
      - 0.614
      - 0.441
      - 1.54
@@ -84,9 +84,10 @@ from the schematic, by the full ``signoff run`` at both temperature ends of each
 The two pairs curve in opposite directions at every corner, and the VSC's sign change lies at
 least 1.22 times above the largest Vds_v. The bias block's VCM is a PMOS diode drop below AVDD,
 so it grows with temperature and the VSC's overdrive with it, which keeps the sign change high
-at 105 C. The CSC's a3/a1 is 8 to 56 times the VSC's, so the cell is mostly VSC: the CSC units
+at 105 C. The CSC's a3/a1 is 9 to 26 times the VSC's, so the cell is mostly VSC: the CSC units
 are w 1.65u by l 16u against w 2.48u by l 4u. The CSC with fixed drains has the opposite sign
-(+0.01 to +0.04 /V²), which is why its drains are held at the common source less Vds_c.
+(+0.02 to +0.03 /V²), which is why its drains are held at the common source less Vds_c. The CSC
+column was taken at Vds_c 0.26 V, the cell's since R_c went to three segments (section 7).
 
 2. Noise budget
 ===============
@@ -129,6 +130,9 @@ three largest groups after each step, each from ``signoff sim signoff/railquietf
    * - trim code 3, full run
      - 120.1
      - VSC 52.2%, boosters 14.3%, booster loads 12.8%
+   * - R_c of three segments (section 7), full run of ``.ci/run``
+     - 125.6
+     - VSC 52.0%, boosters 14.3%, booster loads 12.7%
 
 A booster turns its load's noise current into drain motion (the current over the booster's gm),
 and the triode device turns drain motion into output current through its channel conductance,
@@ -137,7 +141,7 @@ their own), raised the booster's gm (wide devices at twice the current, within t
 wider cascodes leave), and gave the sinks four times their area for flicker noise. What remains
 is mostly the flicker noise of the VSC devices themselves, whose length cannot grow without
 moving their a3 sign change down (section 3), so G and C were scaled together by 1.5 inside the
-power row (1.98 mW at typical). The final figure leaves a margin of 20% on the 150 uVrms limit.
+power row (1.98 mW at typical). The final figure leaves a margin of 16% on the 150 uVrms limit.
 
 3. Failures and fixes
 =====================
@@ -534,9 +538,9 @@ and from the project's rule check, ``python3 -m measure.layout_rules build/gm_ce
    * - Figure
      - Value
    * - area
-     - 117.2 um by 142.2 um, 16,661 um²
+     - 117.2 um by 140.2 um, 16,427 um² (three R_c segments, section 7)
    * - wiring capacitance, C-only extraction
-     - 1,235 fF in all
+     - 1,220 fF in all
    * - kit DRC, KLayout deck
      - 0 errors
    * - LVS
@@ -874,6 +878,20 @@ with four R_c segments in the second column.
    * - 3 Vpp, typical, slow, fast
      - -37.1, -33.1, -38.9
      - -46.0, -37.4, -49.5
+
+The G error of the drawn cell is -0.33% at worst, the cell's HD3 row (cell_hd3) is met with
+-69.0 dBc at slow, -40 C, input common mode +0.1 V, the S headroom keeps 0.21 V there against
+the 0.15 V of its row, and the noise at slow, 105 C rose from 120.1 to 125.6 uVrms (full run of
+``.ci/run``, schematic for the noise). The CSC-only twin of the hd3_csc bench keeps its own four
+segments, and the improvement over it is 27.5 dB. Two side effects were found in the same run.
+One mismatch sample of the hd3 bench (slow, sample 10) reaches its operating point through
+ngspice's transient fallback, and its 1.014 Vpp output with -80.7 dBc of HD2 shows the working
+state. The model's HD3 first read 6.4 dB above the transistors at slow and 3.1 dB at fast. The
+model bench swept the cell's DC transfer from -1.2 to +1.2 V, and at slow and fast the first
+points, down to -1.12 V and -1.08 V, lay in a second state with the common source S collapsed,
+which a sweep from the working point never reaches. The bench now sweeps from zero input up and
+down and joins the two halves, and the model reads within 0.84 dB of the transistors at every
+corner (``signoff sim signoff/railquietfilter.toml model``).
 
 Swing
 -----

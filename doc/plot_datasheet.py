@@ -250,7 +250,7 @@ def load_hd3(arguments):
     for corner in CORNER_ORDER:
         points = []
         for row, where in (("hd3", f"{corner} range_sel=0"),
-                           ("hd3_swing", f"{corner} range_sel=0 vpp=2"),
+                           ("hd3_2vpp", f"{corner} range_sel=0 vpp=2"),
                            ("hd3_swing", f"{corner} range_sel=0 vpp=3")):
             reported = lookup(values, row, where)
             folder = run_folder(arguments.runs, "hd3", where)

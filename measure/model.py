@@ -96,6 +96,23 @@ def read_parameters(path):
 # Fits from block runs
 # ==========================================================================
 
+def join_branches(down, up):
+    """One table with a rising first column from two sweeps that leave zero in opposite directions.
+
+    Each table holds the swept value in its first column. The point at zero
+    is kept once, from the rising sweep.
+    """
+    down = np.asarray(down, dtype=float)
+    up = np.asarray(up, dtype=float)
+    if down.ndim != 2 or up.ndim != 2 or down.shape[1] != up.shape[1] or len(down) < 2 or len(up) < 2:
+        raise MeasureError("branches must be tables of equal width with two or more rows")
+    if abs(down[0, 0]) > 1e-12 or abs(up[0, 0]) > 1e-12:
+        raise MeasureError("both branches must start at zero")
+    if np.any(np.diff(down[:, 0]) >= 0) or np.any(np.diff(up[:, 0]) <= 0):
+        raise MeasureError("the falling branch must fall and the rising branch rise")
+    return np.vstack([down[:0:-1], up])
+
+
 def cell_fit(vdiff, current, peak):
     """G, and a2, a3, a5 and a7 normalised to G, of a cell from its DC transfer over +-peak.
 

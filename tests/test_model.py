@@ -11,8 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from measure import MeasureError
-from measure.model import (NAMES, PARAMETER_FILE, cell_fit, compile_model, coupling_fit, cutoff_error_pct, lag_fit,
-                           model_cutoff, model_hd3, node_fit, read_parameters, write_parameters)
+from measure.model import (NAMES, PARAMETER_FILE, cell_fit, compile_model, coupling_fit, cutoff_error_pct,
+                           join_branches, lag_fit, model_cutoff, model_hd3, node_fit, read_parameters,
+                           write_parameters)
 
 # Butterworth biquad of G = 5 uS: C1 = G / (sqrt(2) w0), C2 = 2 C1
 G = 5e-6
@@ -150,6 +151,26 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(largest, 5.0, places=6)
         with self.assertRaises(MeasureError):
             cutoff_error_pct([50.0], [50.0, 200.0])
+
+
+class Branches(unittest.TestCase):
+    def test_joined_in_rising_order(self):
+        up = np.array([[0.0, 0.1], [0.5, 1.5], [1.0, 3.0]])
+        down = np.array([[0.0, 0.2], [-0.5, -1.0], [-1.0, -2.0]])
+        joined = join_branches(down, up)
+        self.assertEqual(joined[:, 0].tolist(), [-1.0, -0.5, 0.0, 0.5, 1.0])
+        # the point at zero comes from the rising sweep
+        self.assertEqual(joined[:, 1].tolist(), [-2.0, -1.0, 0.1, 1.5, 3.0])
+
+    def test_swapped_or_offset_branches_fail(self):
+        up = np.array([[0.0, 0.0], [0.5, 1.0]])
+        down = np.array([[0.0, 0.0], [-0.5, -1.0]])
+        with self.assertRaises(MeasureError):
+            join_branches(up, down)
+        with self.assertRaises(MeasureError):
+            join_branches(down, up + [0.04, 0.0])
+        with self.assertRaises(MeasureError):
+            join_branches(down[:1], up)
 
 
 class ModelRuns(unittest.TestCase):

@@ -95,9 +95,9 @@ class Inputs(unittest.TestCase):
     def test_values(self):
         write(self.path, "row,where,value,unit,netlist\n"
                          "hd3,tt range_sel=0,-70.024,dBc,schematic\n"
-                         "hd3_swing,tt range_sel=0 vpp=2,-49.026,dBc,schematic\n")
+                         "hd3_2vpp,tt range_sel=0 vpp=2,-49.026,dBc,schematic\n")
         values = plots.read_values(self.path)
-        self.assertEqual(plots.lookup(values, "hd3_swing", "tt range_sel=0 vpp=2"), -49.026)
+        self.assertEqual(plots.lookup(values, "hd3_2vpp", "tt range_sel=0 vpp=2"), -49.026)
         with self.assertRaises(MeasureError):
             plots.lookup(values, "hd3", "slow range_sel=0")
 
