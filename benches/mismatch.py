@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -153,6 +154,10 @@ def run_distribution():
 # ==========================================================================
 
 
+def paragraph(text):
+    return textwrap.fill(text, width=100, break_on_hyphens=False)
+
+
 def list_table(title, header, lines):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for line in [header, *lines]:
@@ -167,10 +172,10 @@ def groups_text(results, seconds):
         spread = distribution(values)
         lines.append([GROUPS[name][0], f"{spread['worst']:.1f}", f"{spread['mean_dbc']:.1f}",
                       " ".join(f"{value:.1f}" for value in values)])
-    return ([f"``make mismatch-groups`` ran the hd3 bench on the schematic filter at {GROUP_CORNER}, low range, "
+    return ([paragraph(f"``make mismatch-groups`` ran the hd3 bench on the schematic filter at {GROUP_CORNER}, low range, "
              f"1 Vpp, over samples 1 to {GROUP_SAMPLES}, each time with mismatch on one device group alone and "
              f"``mm_ok=0`` on every other device of the filter ({seconds / 60:.0f} minutes on "
-             f"{PARALLEL * 2} cores). The table below gives each group's figures.", ""]
+             f"{PARALLEL * 2} cores). The table below gives each group's figures."), ""]
             + list_table("HD3 over mismatch by device group", header, lines))
 
 
@@ -181,9 +186,9 @@ def cell_groups_text(results, seconds):
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
         lines.append([GROUPS[name][0], f"{mean:.5f}", f"{sigma:.5f}", " ".join(f"{value:.4f}" for value in values)])
-    return ([f"``make mismatch-groups`` also ran the cell bench on the schematic gm_cell with its bias and replica at "
+    return ([paragraph(f"``make mismatch-groups`` also ran the cell bench on the schematic gm_cell with its bias and replica at "
              f"{GROUP_CORNER}, input common mode on VCM, over samples 1 to {GROUP_SAMPLES}, with mismatch on one device "
-             f"group at a time ({seconds / 60:.0f} minutes). The table below gives the cell's a3 over a1.", ""]
+             f"group at a time ({seconds / 60:.0f} minutes). The table below gives the cell's a3 over a1."), ""]
             + list_table("Cell a3 over mismatch by device group", header, lines))
 
 
@@ -195,12 +200,12 @@ def distribution_text(results, seconds):
         lines.append([corner, str(len(values)), f"{spread['worst']:.1f}", f"{spread['mean_dbc']:.1f}",
                       f"{spread['sigma_dbc']:.1f}", f"{spread['three_sigma_dbc']:.1f}",
                       str(sum(value > -46 for value in values))])
-    return ([f"``make mismatch`` ran the hd3 bench on the filter with the extracted gm_cell, low range, 1 Vpp, "
+    return ([paragraph(f"``make mismatch`` ran the hd3 bench on the filter with the extracted gm_cell, low range, 1 Vpp, "
              f"10 kHz, over samples 1 to {DISTRIBUTION_SAMPLES} at the slow corner (-40 C) and the fast corner "
              f"(105 C) ({seconds / 60:.0f} minutes on {PARALLEL * 2} cores). Mean and sigma are taken over the "
              f"third harmonic's amplitude relative to the fundamental and given in dBc, and the 3-sigma estimate "
              f"is that mean plus three sigma. Every sample is counted, "
-             f"failures too. The table below gives the distribution.", ""]
+             f"failures too. The table below gives the distribution."), ""]
             + list_table("HD3 over 100 mismatch samples", header, lines))
 
 

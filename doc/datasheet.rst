@@ -223,7 +223,7 @@ describes, with the three-segment R_c of the CSC drain line and the banks of sec
      - drawn gm_cell, build/gm_cell.gds
      - SIGNOFF PASS
    * - R4
-     - ``.ci/run`` on a clean clone, both configurations, 1,592 s and 176 CPU-minutes
+     - ``.ci/run`` on a clean clone, both configurations, which holds R1 and R3
      - as R1 and R3
      - SIGNOFF OPEN and SIGNOFF PASS
    * - R5
@@ -757,12 +757,43 @@ the estimate is the nominal -80.9 dBc raised by 20 log10 of (|mean| + 3 sigma) o
 magnitude, (0.00161 + 3 x 0.00136) / 0.00104 = 5.5, which gives -66.1 dBc. The method overstates
 sample 10, whose cell a3 of -0.00495 /V² predicts -67.3 dBc against the -68.9 dBc that the filter
 gives, so it errs on the safe side. At slow and fast the distribution of ``make mismatch`` over
-100 samples stands in for the estimate (railquietfilter design notes, section 7), and it is given
-in the table below.
+100 samples stands in for the estimate (railquietfilter design notes, section 7).
 
-.. mismatch datasheet begin
+The table below gives HD3 over 100 fixed-seed samples at slow (-40 C) and fast (105 C), from
+``make mismatch`` on the extracted gm_cell, with the 10 samples of R1 and the cell estimate at tt.
+Mean and sigma are those of the third harmonic's amplitude relative to the fundamental, given in
+dBc.
 
-.. mismatch datasheet end
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Samples
+     - Worst (dBc)
+     - Mean (dBc)
+     - Sigma (dBc)
+     - Mean + 3 sigma (dBc)
+   * - tt, R1 and cell estimate
+     - 10
+     - -68.9
+     - not taken
+     - not taken
+     - -66.1
+   * - slow
+     - 100
+     - -60.9
+     - -73.3
+     - -77.4
+     - -64.1
+   * - fast
+     - 100
+     - -69.2
+     - -78.7
+     - -84.4
+     - -70.6
+
+Every one of the 200 samples holds the -46 dBc limit, the nearest by 14.9 dB.
 
 4.5 Model rows
 --------------
@@ -1332,7 +1363,7 @@ applied to a copy of the project, and each was caught as the table below gives.
      - ``cmfb_pm``, 40.8 degrees at fast in the low range against at least 55
    * - RANGE pin of the Y bank wired to AVSS in the core, so C2 keeps all four units in the high
        range (tests/faults/bank_wiring.patch)
-     - R4
+     - R1
      - ``model_cutoff`` at all three corners. The model's node runs take the bank sizes from the
        core but drive RANGE themselves, so the model keeps the intended C2 while the transistor
        filter's high range falls.
@@ -1340,7 +1371,7 @@ applied to a copy of the project, and each was caught as the table below gives.
      - R3
      - the kit's DRC, as LU.b
 
-In R4 the bank-wiring fault moves model_cutoff to 396 to 399 % at the three corners, because the
+In R1 the bank-wiring fault moves model_cutoff to 396.5 to 400.3 % at the three corners, because the
 transistor filter's high range falls to about a fifth of the model's.
 
 The railquietfilter linearity records, sections 2 and 3, hold the long distortion records of

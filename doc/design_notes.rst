@@ -954,8 +954,47 @@ HD3 over 100 samples
 --------------------
 
 ``make mismatch`` runs the hd3 bench over 100 fixed-seed samples at slow and at fast and writes
-the table below. It takes about 40 minutes on 8 cores, so CI runs 10 samples at each corner.
+the table below. It takes about 40 minutes on 8 cores when nothing else runs, so CI runs 10
+samples at each corner.
 
 .. mismatch distribution begin
 
+``make mismatch`` ran the hd3 bench on the filter with the extracted gm_cell, low range, 1 Vpp, 10
+kHz, over samples 1 to 100 at the slow corner (-40 C) and the fast corner (105 C) (74 minutes on 6
+cores). Mean and sigma are taken over the third harmonic's amplitude relative to the fundamental and
+given in dBc, and the 3-sigma estimate is that mean plus three sigma. Every sample is counted,
+failures too. The table below gives the distribution.
+
+.. list-table:: HD3 over 100 mismatch samples
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Worst (dBc)
+     - Mean (dBc)
+     - Sigma (dBc)
+     - Mean + 3 sigma (dBc)
+     - Over -46 dBc
+   * - slow
+     - 100
+     - -60.9
+     - -73.3
+     - -77.4
+     - -64.1
+     - 0
+   * - fast
+     - 100
+     - -69.2
+     - -78.7
+     - -84.4
+     - -70.6
+     - 0
+
+
 .. mismatch distribution end
+
+Every one of the 200 runs completed and none came near the -46 dBc limit. The worst, -60.9 dBc at
+slow, lies 1.4 dB above the worst of the 10 samples that CI runs there (-62.3 dBc, sample 10).
+Five slow samples reached their operating point through ngspice's transient fallback, and every
+sample's output lies between 1.003 and 1.033 Vpp, so none sat in a latched state. The 3-sigma
+estimate at slow, -64.1 dBc, leaves 18 dB to the limit.

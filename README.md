@@ -51,9 +51,8 @@ generates the nodesets of the filter benches from their operating points at typi
 ## 2. Results
 
 Every transistor figure below is from one full `signoff run signoff/railquietfilter.toml` of the
-committed circuits, as `.ci/run` ran it on a clean clone (run R1, 1,592 s and 176 CPU-minutes for
-the whole `.ci/run` on 8 cores), at the corners that each row names, and the worst corner is
-given. The model's figures are from `signoff sim signoff/railquietfilter.toml model` of the same
+committed circuits, as `.ci/run` ran it on a clean clone (run R1), at the corners that each row
+names, and the worst corner is given. The model's figures are from `signoff sim signoff/railquietfilter.toml model` of the same
 sources (run R2), which runs the same model bench as R1 and gave the same figures. The corners run as typical (tt, 3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and rows
 with both temperature ends take each corner at -40 C and 105 C as well. The filter runs with the
@@ -128,7 +127,7 @@ The configurations apply three planted faults, each to a copy of the project: a 
 capacitor drawn at a quarter of its area (tests/faults/small_cmfb_compensation.patch), which the
 cmfb_pm row catches at 40.8 degrees, the RANGE pin of the Y bank wired to AVSS in the core
 (tests/faults/bank_wiring.patch), which model_cutoff catches because the model is fitted from the
-blocks (399 % in R4), and the sinks' substrate ties moved 30 um aside
+blocks (396.5 to 400.3 % in R1), and the sinks' substrate ties moved 30 um aside
 (tests/faults/sinks_substrate_tie.patch), which the kit's DRC catches as LU.b. The filter's run
 ends in SIGNOFF OPEN: the two missed rows above are on signoff/pending with their reasons after
 three recorded attempts each. The pre-study, the noise budget, each failure met with its fix, the
