@@ -264,6 +264,17 @@ HD3 over mismatch and at 2 Vpp
    references move Vds_c in every cell alike. R_c went to three segments (Vds_c near 0.26 V) and
    both banks were scaled with G. Section 7 gives the study and the figures.
 
+Bank fault after the bank scaling
+   The planted bank-wiring patch carried the old bank sizes as context, so after the scaling it
+   no longer applied and signoff reported the fault as an error rather than a catch. The patch was
+   written again on the scaled lines, and model_cutoff catches it at 396.5 to 400.3 %.
+
+Model run away beyond its fit
+   With the model fitted from the sweep that started in the collapsed state (section 7), the
+   model diverged at 4 Vpp at slow and fast and ``make linearity`` stopped on a nan. The records
+   now print such points as diverged and leave them out of the worst points, and with the sweep
+   mended no point diverges.
+
 Narrow units
    The drawn cell splits each VSC and CSC device into two units for the common centroid. The
    extracted cell's G came out 2.0 to 2.4% above the ideal-drain twin at every corner, while
