@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 MAIN_BENCHES := ac hd3 power startup cmfb model
 RULE    := ==========================================================================
 
-.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
+.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups margins clean FORCE
 
 all: netlists
 
@@ -68,6 +68,11 @@ spectrum:
 # into doc/design_notes.rst
 mismatch: netlists layout
 	$(PYTHON) benches/mismatch.py distribution
+
+# device region margins at 2 and 3 Vpp, every corner at both temperature
+# ends, outside CI, written into doc/design_notes.rst
+margins: netlists layout
+	$(PYTHON) benches/margins.py
 
 # HD3 over 10 samples at tt with mismatch on one device group at a time
 mismatch-groups: netlists layout

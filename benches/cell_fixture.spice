@@ -46,4 +46,4 @@ voutn OUTN HOLD 0
 
 * controlled sinks at their balance current
 icmfb AVDD VCMFB 2u
-xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=4u l=16u ng=1
+xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=8u l=16u ng=1

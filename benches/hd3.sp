@@ -19,8 +19,14 @@ vinn driven VCM dc {incm} sin({incm} {-0.255 * vpp} 10k)
 
 .control
 set num_threads=1
-tran 0.1u 800u 0 0.1u
+* 100 us of settling, then the two periods that the spectrum takes
+save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.yp) v(xdut.xcore.yn)
+tran 0.2u 300u 0 0.2u
 let vout = v(outp) - v(outn)
+let out_cm = (v(outp) + v(outn)) / 2
+let x_cm = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2
+let y_cm = (v(xdut.xcore.yp) + v(xdut.xcore.yn)) / 2
 wrdata hd3_out.txt vout
+wrdata hd3_cm.txt out_cm x_cm y_cm
 .endc
 .end

@@ -98,7 +98,7 @@ xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
 * neighbours held at VCM, and a sink gate at its balance current
 ehold HOLD 0 VCM 0 1
 icmfb AVDD VFIX 2u
-xfixdiode VFIX VFIX 0 0 sg13_hv_nmos w=4u l=16u ng=1
+xfixdiode VFIX VFIX 0 0 sg13_hv_nmos w=8u l=16u ng=1
 """
 
 

@@ -48,12 +48,21 @@ def noise():
         print(f"{rank}_share_pct = {share * 100:.2f}")
 
 
+HD3_PERIODS = 2
+
+
 def hd3():
     data = table("hd3_out.txt")
-    hd2, hd3, amplitude = harmonic_distortion(data[:, 0], data[:, 1], TONE, 4)
+    hd2, hd3, amplitude = harmonic_distortion(data[:, 0], data[:, 1], TONE, HD3_PERIODS)
     print(f"out_vpp = {2 * amplitude:.4f}")
     print(f"hd2_dbc = {hd2:.3f}")
     print(f"hd3_dbc = {hd3:.3f}")
+
+    # common modes over the same periods, for the ADC's input range
+    levels = table("hd3_cm.txt", 6)
+    window = levels[:, 0] >= levels[-1, 0] - HD3_PERIODS / TONE
+    for name, column in (("out", 1), ("x", 3), ("y", 5)):
+        print(f"{name}_cm_v = {np.mean(levels[window, column]):.4f}")
 
 
 def hd3_csc():

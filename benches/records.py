@@ -54,6 +54,8 @@ TONE_EACH_VPP = 0.5
 MODEL_RESOLUTION = 100.0
 FILTER_RESOLUTION = 1e3
 FILTER_SETTLE = 300e-6
+# settling of the hd3 bench before the periods that a tone's spectrum takes
+TONE_SETTLE = 100e-6
 PRODUCTS = (
     ("2 f1 - f2", (2, -1)),
     ("2 f2 - f1", (-1, 2)),
@@ -186,6 +188,11 @@ def replace_once(text, pattern, new, what):
     return text
 
 
+def set_stop(body, stop):
+    """The hd3 bench's transient run to stop, in steps of 0.2 us."""
+    return replace_once(body, r"^tran \S+ \S+ 0 \S+$", f"tran 0.2u {stop * 1e6:.0f}u 0 0.2u", "the tran line")
+
+
 def filter_run(run, folder, name, title, body, settings):
     """One whole-filter transient on a fitted run's corner header and cells."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,6 +256,7 @@ def filter_tone(run, folder, tone, vpp, range_value=0):
         settings["vpp"] = f"{vpp:g}"
     else:
         body = drive(body, [(tone, vpp / 2 / filter_gain(run, tone, range_value))])
+    body = set_stop(body, TONE_SETTLE + PERIODS / tone)
     data, seconds = filter_run(run, folder, name, f"linearity record, whole filter at {run}, {tone / 1e3:g} kHz, "
                                f"{vpp:g} Vpp, {RANGE_NAMES[range_value]} range", body, settings)
     hd2, hd3, fundamental = harmonic_distortion(data[:, 0], data[:, 1], tone, PERIODS)
@@ -259,7 +267,7 @@ def filter_two_tone(run, folder):
     name = "two_tone"
     body = drive(hd3_body(name), [(tone, TONE_EACH_VPP / 2 / filter_gain(run, tone)) for tone in (LOW_TONE, HIGH_TONE)])
     stop = FILTER_SETTLE + 1 / FILTER_RESOLUTION
-    body = replace_once(body, r"^tran 0\.1u 800u 0 0\.1u$", f"tran 0.1u {stop * 1e6:.0f}u 0 0.1u", "the tran line")
+    body = set_stop(body, stop)
     return filter_run(run, folder, name, f"spectrum record, whole filter at {run}, two tones, low range", body,
                       {"range_sel": 0})
 

@@ -54,7 +54,7 @@ routn OUTN VCM 1meg
 
 * controlled sinks at their balance current
 icmfb AVDD VCMFB 2u
-xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=4u l=16u ng=1
+xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=8u l=16u ng=1
 
 * Middlebrook's double injection at each opened loop: a series voltage from the
 * sensed node to the amplifier input, then a shunt current into that input

@@ -108,10 +108,12 @@ xmlf  gff  VBLD   AVDD AVDD sg13_hv_pmos w=4u  l=8u ng=1
 xccf  gff  AVDD cap_cmim w=24u l=24u
 
 * feedforward diode, three units
-* l 16u sink units: flicker noise of the sinks
-xmdf1 nff  nff  AVSS AVSS sg13_hv_nmos w=4u  l=16u ng=1
-xmdf2 nff  nff  AVSS AVSS sg13_hv_nmos w=4u  l=16u ng=1
-xmdf3 nff  nff  AVSS AVSS sg13_hv_nmos w=4u  l=16u ng=1
+* w 8u l 16u sink units: l for the sinks' flicker noise, w for headroom.
+* At w 4u the GI sinks left saturation at the 2 Vpp troughs of Y at slow,
+* 105 C (Vdsat 0.48 V). Width leaves their flicker current unchanged.
+xmdf1 nff  nff  AVSS AVSS sg13_hv_nmos w=8u  l=16u ng=1
+xmdf2 nff  nff  AVSS AVSS sg13_hv_nmos w=8u  l=16u ng=1
+xmdf3 nff  nff  AVSS AVSS sg13_hv_nmos w=8u  l=16u ng=1
 
 * --------------------------------------------------------------------------
 * Output sinks
@@ -119,17 +121,17 @@ xmdf3 nff  nff  AVSS AVSS sg13_hv_nmos w=4u  l=16u ng=1
 * feedforward copy, three units per side
 * The CSC share is under 10% of each sink, so no tail copy is placed and the
 * controlled part carries it.
-xmfop1 outp nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmfop2 outp nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmfop3 outp nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmfon1 outn nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmfon2 outn nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmfon3 outn nff AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
+xmfop1 outp nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmfop2 outp nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmfop3 outp nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmfon1 outn nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmfon2 outn nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmfon3 outn nff AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
 
 * controlled part, two VCMFB units per side
-xmcop1 outp VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcop2 outp VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcon1 outn VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcon2 outn VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
+xmcop1 outp VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcop2 outp VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcon1 outn VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcon2 outn VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
 
 .ends gm_cell_core

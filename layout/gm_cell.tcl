@@ -17,7 +17,7 @@ set booster_w     16;    set booster_l 16;   set booster_nf  2
 set load_w        4;     set load_l   8
 set tail_w        16.5;  set tail_l   2;     set tail_nf     2
 set irefc_w       20;    set irefc_l  2;     set irefc_nf    2
-set sink_w        4;     set sink_l   16
+set sink_w        8;     set sink_l   16
 set vbnc_w        2;     set vbnc_l   4
 set vbn_w         2;     set vbn_l    8
 set rc_w          1;     set rc_l     72.5
@@ -475,10 +475,13 @@ finish_row csc
 # Feedforward copies and controlled units alternate between the P and N
 # sides. The three tie rows are the only substrate ties within 20 um of the
 # sinks (LU.b).
-set sink1_y   [expr {$csc_y - 7.57}]
-set sink2_y   [expr {$sink1_y - 6.2}]
-set sink3_y   [expr {$sink2_y - 6.2}]
-set sink_ties [list [expr {$sink1_y - 3.1}] [expr {$sink2_y - 3.1}] [expr {$sink3_y - 3.8}]]
+# Rows and ties keep their gaps to the channel edge as the sink width grows.
+set sink_grow [expr {($sink_w - 4) / 2.0}]
+set sink1_y   [expr {$csc_y - 7.57 - $sink_grow}]
+set sink2_y   [expr {$sink1_y - 6.2 - 2 * $sink_grow}]
+set sink3_y   [expr {$sink2_y - 6.2 - 2 * $sink_grow}]
+set sink_ties [list [expr {$sink1_y - 3.1 - $sink_grow}] [expr {$sink2_y - 3.1 - $sink_grow}] \
+                   [expr {$sink3_y - 3.8 - $sink_grow}]]
 
 tracks sink1 $sink1_y {nff 1.6 OUTP 0.8 OUTN 0.0 AVSS -0.8}
 place_row $sink1_y 1.6 {
@@ -516,7 +519,7 @@ finish_row sink3
 # ==========================================================================
 # Cascodes, each in the well of its own source
 # ==========================================================================
-set cascode1_y [expr {$sink3_y - 11.3}]
+set cascode1_y [expr {$sink3_y - 11.3 - $sink_grow}]
 set cascode2_y [expr {$cascode1_y - 14.72}]
 
 # Guard ring side, tied to the source at the height of the source track

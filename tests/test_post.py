@@ -96,6 +96,11 @@ class Harmonics(unittest.TestCase):
         phase = 2 * np.pi * 10e3 * time
         vout = 0.5 * np.sin(phase) + second * np.cos(2 * phase) + third * np.sin(3 * phase)
         write_table(os.path.join(directory, "hd3_out.txt"), time, vout)
+        # common modes, Y carrying a ripple at twice the tone that averages out
+        out_cm = np.full(time.size, 2.2)
+        x_cm = np.where(time < 100e-6, 1.0, 1.4)
+        y_cm = 1.45 + 0.01 * np.cos(2 * phase)
+        write_table(os.path.join(directory, "hd3_cm.txt"), time, out_cm, x_cm, y_cm)
 
     def test_known_answer(self):
         # 0.5 mV third and 5 mV second on a 0.5 V tone: -60 and -40 dBc
@@ -106,6 +111,16 @@ class Harmonics(unittest.TestCase):
         self.assertAlmostEqual(figures["out_vpp"], 1.0, delta=1e-3)
         self.assertAlmostEqual(figures["hd2_dbc"], -40.0, delta=0.05)
         self.assertAlmostEqual(figures["hd3_dbc"], -60.0, delta=0.05)
+        self.assertAlmostEqual(figures["out_cm_v"], 2.2, delta=1e-4)
+        self.assertAlmostEqual(figures["x_cm_v"], 1.4, delta=1e-4)
+        self.assertAlmostEqual(figures["y_cm_v"], 1.45, delta=1e-3)
+
+    def test_missing_common_mode_table_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 5e-3, 0.5e-3)
+            os.remove(os.path.join(directory, "hd3_cm.txt"))
+            status, _ = run_post("hd3", directory)
+        self.assertEqual(status, 1)
 
     def test_harmonics_not_swapped(self):
         with tempfile.TemporaryDirectory() as directory:
