@@ -137,14 +137,13 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run_point(folder, *job), jobs)))
 
-    header = ["Corner", "Temperature (C)", "Output (Vpp)", "Device", "Quiescent margin (mV)", "Worst margin (mV)",
+    header = ["Corner", "Temperature (C)", "Output (Vpp)", "Device group", "Quiescent margin (mV)", "Worst margin (mV)",
               "Time outside (%)"]
     lines = []
     for job in jobs:
         corner, temp, vpp = job
-        for name, quiescent, worst, share in results[job]["worst"]:
-            device = name.replace("xdut.xcore.", "").replace(".xcore.", ".").rsplit(".", 1)[0]
-            lines.append([corner, str(temp), f"{results[job]['vpp']:.2f}", device, f"{quiescent * 1e3:.0f}",
+        for group, quiescent, worst, share in results[job]["worst"]:
+            lines.append([corner, str(temp), f"{results[job]['vpp']:.2f}", group, f"{quiescent * 1e3:.0f}",
                           f"{worst * 1e3:.0f}", f"{share * 100:.0f}"])
     minutes = (time.monotonic() - start) / 60
     text = ([paragraph(f"``make margins`` ran the hd3 bench on the schematic filter, low range, 10 kHz, at 2 and 3 Vpp "
@@ -152,7 +151,8 @@ def main():
                       f"saved Vds less Vdsat of every MOS device but the bank switches over the last period. The "
                       f"margin is Vdsat less Vds for a device in triode at the operating point and Vds less Vdsat "
                       f"for the others, so a negative margin means the device left its region. The table below "
-                      f"gives the {WORST} devices with the smallest margin at each point."), ""]
+                      f"gives the {WORST} devices with the smallest margin at each point, both sides and every unit of a "
+                      f"device taken together (xgi.xmco is the controlled sink units of GI)."), ""]
             + list_table("Smallest device margins at the output peaks", header, lines))
     write_section(NOTES, "margins", text)
     print(f"margins: {len(jobs)} points written into {NOTES.relative_to(ROOT)}")

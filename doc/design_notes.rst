@@ -961,6 +961,285 @@ at slow would need less than 0.09 V, and the VSC's Vds_v is held by its a3 sign 
 usable swing is therefore 2 Vpp at every corner (hd3_2vpp row). At 3 Vpp the filter reads -46.0
 dBc at typical and -49.5 dBc at fast, but -37.4 dBc at slow.
 
+Hot, slow corner
+----------------
+
+.. margins begin
+
+``make margins`` ran the hd3 bench on the schematic filter, low range, 10 kHz, at 2 and 3 Vpp
+nominal drive, at every corner and both temperature ends (2 minutes), and saved Vds less Vdsat of
+every MOS device but the bank switches over the last period. The margin is Vdsat less Vds for a
+device in triode at the operating point and Vds less Vdsat for the others, so a negative margin
+means the device left its region. The table below gives the 3 devices with the smallest margin at
+each point, both sides and every unit of a device taken together (xgi.xmco is the controlled sink
+units of GI).
+
+.. list-table:: Smallest device margins at the output peaks
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Output (Vpp)
+     - Device group
+     - Quiescent margin (mV)
+     - Worst margin (mV)
+     - Time outside (%)
+   * - tt
+     - -40
+     - 2.03
+     - xgin.xmc
+     - 256
+     - -27
+     - 14
+   * - tt
+     - -40
+     - 2.03
+     - xgfb.xmc
+     - 256
+     - -27
+     - 14
+   * - tt
+     - -40
+     - 2.03
+     - xgin.xmbv
+     - 115
+     - 66
+     - 0
+   * - tt
+     - 105
+     - 2.03
+     - xgin.xmc
+     - 309
+     - 33
+     - 0
+   * - tt
+     - 105
+     - 2.03
+     - xgfb.xmc
+     - 309
+     - 34
+     - 0
+   * - tt
+     - 105
+     - 2.03
+     - xgin.xmbv
+     - 160
+     - 110
+     - 0
+   * - slow
+     - -40
+     - 2.03
+     - xgin.xmbv
+     - 47
+     - -1
+     - 8
+   * - slow
+     - -40
+     - 2.03
+     - xgfb.xmbv
+     - 47
+     - -1
+     - 8
+   * - slow
+     - -40
+     - 2.03
+     - xgin.xmc
+     - 280
+     - -1
+     - 3
+   * - slow
+     - 105
+     - 2.02
+     - xgin.xmbv
+     - 90
+     - 40
+     - 0
+   * - slow
+     - 105
+     - 2.02
+     - xgfb.xmbv
+     - 90
+     - 40
+     - 0
+   * - slow
+     - 105
+     - 2.02
+     - xgin.xmc
+     - 339
+     - 63
+     - 0
+   * - fast
+     - -40
+     - 2.03
+     - xgin.xmc
+     - 232
+     - -56
+     - 20
+   * - fast
+     - -40
+     - 2.03
+     - xgfb.xmc
+     - 232
+     - -55
+     - 20
+   * - fast
+     - -40
+     - 2.03
+     - xgin.xmf
+     - 385
+     - 74
+     - 0
+   * - fast
+     - 105
+     - 2.03
+     - xgin.xmc
+     - 279
+     - 2
+     - 0
+   * - fast
+     - 105
+     - 2.03
+     - xgfb.xmc
+     - 279
+     - 2
+     - 0
+   * - fast
+     - 105
+     - 2.03
+     - xgin.xmbv
+     - 222
+     - 172
+     - 0
+   * - tt
+     - -40
+     - 3.03
+     - xgfb.xmc
+     - 256
+     - -164
+     - 30
+   * - tt
+     - -40
+     - 3.03
+     - xgin.xmc
+     - 256
+     - -164
+     - 30
+   * - tt
+     - -40
+     - 3.03
+     - xgfb.xmf
+     - 385
+     - -103
+     - 18
+   * - tt
+     - 105
+     - 3.04
+     - xgin.xmc
+     - 309
+     - -98
+     - 23
+   * - tt
+     - 105
+     - 3.04
+     - xgfb.xmc
+     - 309
+     - -95
+     - 23
+   * - tt
+     - 105
+     - 3.04
+     - xgin.xmv
+     - 527
+     - 84
+     - 0
+   * - slow
+     - -40
+     - 3.02
+     - xgin.xmc
+     - 280
+     - -141
+     - 27
+   * - slow
+     - -40
+     - 3.02
+     - xgfb.xmc
+     - 280
+     - -136
+     - 27
+   * - slow
+     - -40
+     - 3.02
+     - xgfb.xmf
+     - 384
+     - -83
+     - 18
+   * - slow
+     - 105
+     - 2.93
+     - xgi.xmco
+     - 609
+     - -113
+     - 20
+   * - slow
+     - 105
+     - 2.93
+     - xgi.xmfo
+     - 615
+     - -93
+     - 19
+   * - slow
+     - 105
+     - 2.93
+     - xgin.xmc
+     - 339
+     - -65
+     - 19
+   * - fast
+     - -40
+     - 3.03
+     - xgfb.xmc
+     - 232
+     - -163
+     - 32
+   * - fast
+     - -40
+     - 3.03
+     - xgin.xmc
+     - 232
+     - -162
+     - 32
+   * - fast
+     - -40
+     - 3.03
+     - xgfb.xmf
+     - 386
+     - -124
+     - 19
+   * - fast
+     - 105
+     - 3.05
+     - xgin.xmc
+     - 279
+     - -128
+     - 27
+   * - fast
+     - 105
+     - 3.05
+     - xgfb.xmc
+     - 279
+     - -126
+     - 27
+   * - fast
+     - 105
+     - 3.05
+     - xgin.xmv
+     - 527
+     - 82
+     - 0
+
+
+.. margins end
+
 HD3 over 100 samples
 --------------------
 

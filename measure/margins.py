@@ -4,6 +4,7 @@
 import numpy as np
 
 from . import MeasureError
+from .noise import SIDE_MARK
 
 
 def region_margins(time, vsat, window):
@@ -35,11 +36,30 @@ def region_margins(time, vsat, window):
     return results
 
 
+def device_group(name):
+    """Block and device of a flat MOS name, without side or unit marks.
+
+    xdut.xcore.xgi.xcore.xmcop1.nsg13_hv_nmos is xgi.xmco, so both sides and
+    every unit of one device fall into one group.
+    """
+    parts = [part for part in name.split(".") if part not in ("xdut", "xcore") and not part.startswith("n")]
+    if not parts:
+        raise MeasureError(f"{name}: no instance in the name")
+    return ".".join(parts[:-1] + [SIDE_MARK.sub("", parts[-1])])
+
+
 def worst_devices(names, results, count):
-    """The count devices with the smallest worst margin, as (name, quiescent, worst, share)."""
+    """The count device groups with the smallest worst margin, as (group, quiescent, worst, share).
+
+    Each group is given by its device with the smallest worst margin.
+    """
     if len(names) != len(results):
         raise MeasureError("one name per device is needed")
     if not 0 < count:
         raise MeasureError("count must be positive")
-    rows = [(name,) + tuple(result) for name, result in zip(names, results)]
-    return sorted(rows, key=lambda row: row[2])[:count]
+    groups = {}
+    for name, result in zip(names, results):
+        group = device_group(name)
+        if group not in groups or result[1] < groups[group][2]:
+            groups[group] = (group,) + tuple(result)
+    return sorted(groups.values(), key=lambda row: row[2])[:count]

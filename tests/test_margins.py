@@ -37,6 +37,14 @@ class RegionMargins(unittest.TestCase):
         self.assertEqual(first[0][0], "triode")
         self.assertEqual(second[0][0], "triode")
 
+    def test_units_and_sides_group(self):
+        names = ["xdut.xcore.xgi.xcore.xmcop1.nsg13_hv_nmos", "xdut.xcore.xgi.xcore.xmcon2.nsg13_hv_nmos",
+                 "xdut.xcore.xgin.xcore.xmcp1.nsg13_hv_pmos"]
+        results = [(0.4, -0.06, 0.16), (0.4, -0.05, 0.15), (0.2, 0.1, 0.0)]
+        rows = worst_devices(names, results, 3)
+        self.assertEqual([row[0] for row in rows], ["xgi.xmco", "xgin.xmc"])
+        self.assertAlmostEqual(rows[0][2], -0.06)
+
     def test_garbled_input_fails(self):
         with self.assertRaises(MeasureError):
             region_margins(self.time, self.triode, 100e-6)
