@@ -358,6 +358,25 @@ Supply rejection
    conversion needs better matched cells, the same area that the offset row asks for, so the
    stretch row is left missed.
 
+Sinks at the hot, slow corner
+   At slow, 105 C the 2 Vpp row read -39.2 dBc against -57.3 dBc at slow, -40 C. The controlled
+   sink units of GI left saturation at the troughs of Y, 59 mV beyond the edge for 16% of the
+   period, and GI's feedforward copies 43 mV beyond (``make margins``). Two causes met there.
+   The VCM diode (w 2u, l 8u at 5 uA) ran far above its temperature-independent density, so
+   AVDD less VCM rose by 0.19 V from -40 to 105 C and VCM, with X and Y, fell to 0.918 V. The
+   sinks' Vdsat rose with temperature to 0.48 V, so a Y trough at 0.43 V left them no room.
+   The sink units went to w 8u, which lowers their Vdsat by 0.12 V and leaves their flicker
+   current unchanged, and the VCM diode went to w 2u, l 4u over 74 kOhm of rppd, which halves
+   the drift of the drop. Section 7 gives the attempts and the margins before and after.
+
+CMFB margin after the wider sinks
+   Twice the sink width doubled the gate capacitance on each CMFB output and raised the sinks'
+   gm by 1.4, and cmfb_pm fell from 60.7 to 54.7 degrees (X loop, fast, high range, ``signoff
+   sim signoff/railquietfilter.toml cmfb``). The DDA's diode and load units went to w 4u, l 8u,
+   the W/L of the new sink unit, which keeps the DDA's balance on a sink unit's gate voltage and
+   lowers its gain above the compensation zero. A longer degeneration rppd (280u) alone gave
+   55.5 degrees and was not kept.
+
 4. Crossing runs
 ================
 
@@ -964,6 +983,97 @@ dBc at typical and -49.5 dBc at fast, but -37.4 dBc at slow.
 Hot, slow corner
 ----------------
 
+At slow, 105 C the filter read -39.2 dBc at 2 Vpp and -24.5 dBc at 3 Vpp, against -57.3 and -37.4
+dBc at slow, -40 C, and X and Y sat at 0.918 V against 1.107 V (hd3 bench, extracted gm_cell).
+``make margins`` (benches/margins.py) runs the hd3 bench on the schematic filter with Vds less
+Vdsat of every MOS device saved, and names the device groups closest to the edge of their region.
+On the design before the change (dbbc16e) it gave the table below at 2 Vpp. At slow, 105 C the
+controlled sink units of GI (xgi.xmco) leave saturation first, ahead of every other device, and
+its feedforward copies (xgi.xmfo) follow. Everywhere else the CSC devices of GIN and GFB
+(xgin.xmc, xgfb.xmc) come first, as section 7 found with four R_c segments.
+
+.. list-table:: Smallest device margins at 2 Vpp before the change, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Device group
+     - Quiescent margin (mV)
+     - Worst margin (mV)
+     - Time outside (%)
+     - Next group, worst margin (mV)
+   * - tt
+     - -40
+     - xgin.xmc
+     - 242
+     - -42
+     - 18
+     - xgfb.xmc, -41
+   * - tt
+     - 105
+     - xgin.xmc
+     - 354
+     - +77
+     - 0
+     - xgfb.xmc, +77
+   * - slow
+     - -40
+     - xgin.xmc
+     - 249
+     - -34
+     - 16
+     - xgfb.xmc, -32
+   * - slow
+     - 105
+     - xgi.xmco
+     - 437
+     - -59
+     - 16
+     - xgi.xmfo, -43
+   * - fast
+     - -40
+     - xgin.xmc
+     - 235
+     - -52
+     - 20
+     - xgfb.xmc, -51
+   * - fast
+     - 105
+     - xgin.xmc
+     - 336
+     - +58
+     - 0
+     - xgfb.xmc, +58
+
+The sinks carry the cell's whole drain current on a Y node that swings 0.5 V each way at 2 Vpp.
+Their Vdsat rises with temperature (0.48 V at slow, 105 C), and VCM fell with it, because the
+VCM diode (w 2u, l 8u at 5 uA) ran far above its temperature-independent
+density. AVDD less VCM rose from 1.812 to 1.996 V over -40 to 105 C at typical, against the 20 mV
+that the bias block's comment expected. VCM cannot simply be raised, because the replica sets
+the CSC pair's overdrive from AVDD less VCM. DC sweeps of the VCM line alone over temperature at
+each corner and schematic hd3 runs with the margin probe at 2 Vpp, both run in copies outside the
+project, gave the attempts below.
+
+1. A temperature-independent diode (w 2u, l 2u) over six rppd segments held the drop flat within
+   17 mV but spread it by 0.24 V over the corners, because rppd follows the wcs and bcs corners.
+   Slow, 105 C improved to -54.3 dBc, but the lower drop at fast and typical took the CSC of GIN
+   72 mV out of triode at fast, 105 C (-48.5 dBc) and gave -50.7 dBc at fast, -40 C. Not kept.
+2. A diode of w 2u, l 3u over five segments gave -50.8 dBc at slow, 105 C with the sinks 33 mV and
+   the CSC 40 mV inside their regions, and -53.6 dBc at fast, 105 C. Not kept.
+3. Sink units of w 6u, 8u and 12u with the bias unchanged gave -47.8, -53.7 and -59.7 dBc at slow,
+   105 C. The margins show why VCM alone cannot close it: at slow, 105 C the drop must lie between
+   1.88 V (CSC within 30 mV of triode) and 1.99 V (sinks 30 mV inside saturation), a 0.11 V window.
+4. Sink units of w 8u with a diode of w 2u, l 4u over four rppd segments (74 kOhm), kept. The drop
+   now rises by 0.09 V from -40 to 105 C at typical (1.832 to 1.921 V), 0.09 V at slow and 0.09 V
+   at fast, and VCM at slow, 105 C rises by 48 mV. The sink width leaves their flicker current
+   unchanged (it goes as the current over the square of the length), and the noise at slow, 105 C
+   moved from 125.6 to 122.5 uVrms.
+
+The margins after the change are in the table that ``make margins`` writes below. At 2 Vpp the
+sinks are no longer among the three closest groups at any point. The CSC of GIN and GFB leads at
+typical and fast, and at slow the VSC boosters of GIN and GFB (xgin.xmbv) come first, 1 mV beyond
+the edge for 8% of the period at -40 C and 40 mV inside it at 105 C.
+
 .. margins begin
 
 ``make margins`` ran the hd3 bench on the schematic filter, low range, 10 kHz, at 2 and 3 Vpp
@@ -1239,6 +1349,77 @@ units of GI).
 
 
 .. margins end
+
+The table below gives the filter's HD3 before and after the change at every corner and
+temperature end, from ``signoff sim signoff/railquietfilter.toml hd3 --samples 0`` on the design
+before (dbbc16e with the present hd3 bench) and after, with the common modes at 2 Vpp after the
+change. The hd3 bench was shortened to 300 us at the same time, and at typical its figure moved
+by 0.001 dB (section 8).
+
+.. list-table:: Filter HD3 before and after the change, extracted gm_cell, low range, 10 kHz
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - 1 Vpp, before / after (dBc)
+     - 2 Vpp, before / after (dBc)
+     - 3 Vpp, before / after (dBc)
+     - X and Y, after (V)
+     - Outputs, after (V)
+   * - tt
+     - -40
+     - -78.4 / -81.5
+     - -58.6 / -61.4
+     - -37.7 / -40.1
+     - 1.461
+     - 2.317
+   * - tt
+     - 27
+     - -80.9 / -78.5
+     - -62.9 / -61.0
+     - -46.0 / -44.2
+     - 1.417
+     - 2.222
+   * - tt
+     - 105
+     - -82.2 / -76.5
+     - -65.6 / -60.5
+     - -50.5 / -46.4
+     - 1.373
+     - 2.102
+   * - slow
+     - -40
+     - -75.1 / -79.6
+     - -57.3 / -62.0
+     - -37.4 / -41.3
+     - 1.058
+     - 1.971
+   * - slow
+     - 105
+     - -66.1 / -75.9
+     - -39.2 / -58.2
+     - -24.5 / -32.0
+     - 0.966
+     - 1.751
+   * - fast
+     - -40
+     - -77.5 / -76.8
+     - -57.5 / -56.9
+     - -37.0 / -36.7
+     - 1.863
+     - 2.663
+   * - fast
+     - 105
+     - -80.7 / -73.2
+     - -64.1 / -57.0
+     - -49.5 / -42.6
+     - 1.778
+     - 2.453
+
+2 Vpp now holds at every corner and both temperature ends with 6.9 dB to the -50 dBc row at worst
+(fast, -40 C, the CSC of GIN and GFB 56 mV out of triode at the peaks). 3 Vpp reads -46.4 to -32.0
+dBc, still worst at slow, 105 C, where the sinks leave saturation again by 113 mV. The usable
+swing is therefore 2 Vpp at every corner and temperature end.
 
 HD3 over 100 samples
 --------------------
