@@ -13,7 +13,8 @@ from measure import MeasureError
 from measure.__main__ import main
 from measure.fit import hd3_from_coefficients, odd_coefficients, sign_change
 from measure.noise import contributor_shares, integrated_rms
-from measure.response import cutoff, peaking, phase_margin, settle_time, worst
+from measure.response import (cutoff, damping_from_overshoot, margin_from_damping, peaking, phase_margin,
+                              reduce_margin, settle_time, step_overshoot, worst)
 from measure.spectrum import harmonics, hd3_dbc, periodic_spectrum
 from measure.table import read_table
 
@@ -122,6 +123,37 @@ class Response(unittest.TestCase):
         with self.assertRaises(MeasureError):
             phase_margin(frequency, np.full(20, 20.0), np.full(20, -90.0))
 
+    def test_margin_garbled(self):
+        frequency, gain, phase = self.loop(1e6, 1e6)
+        phase[300] = np.nan
+        with self.assertRaises(MeasureError):
+            phase_margin(frequency, gain, phase)
+        with self.assertRaises(MeasureError):
+            phase_margin(frequency[:-1], gain, phase)
+
+    def test_reduce_known(self):
+        self.assertAlmostEqual(reduce_margin(427.5), 67.5)
+        self.assertAlmostEqual(reduce_margin(390.0), 30.0)
+        self.assertAlmostEqual(reduce_margin(-190.0), 170.0)
+        self.assertAlmostEqual(reduce_margin(-180.0), 180.0)
+        self.assertAlmostEqual(reduce_margin(180.0), 180.0)
+        self.assertAlmostEqual(reduce_margin(-45.0), -45.0)
+        with self.assertRaises(MeasureError):
+            reduce_margin(float("nan"))
+
+    def test_margin_past_a_turn(self):
+        # Two right-half-plane poles at 1 kHz, each with a zero at -1 kHz, turn the
+        # 45 degree loop's phase up by 359.8 degrees at the crossing, gain unchanged.
+        frequency, gain, phase = self.loop(1e6, 1e6)
+        turn = np.degrees(np.angle(((1 + 1j * frequency / 1e3) / (1 - 1j * frequency / 1e3)) ** 2))
+        margin, _ = phase_margin(frequency, gain, phase + turn)
+        self.assertAlmostEqual(margin, 44.8, delta=0.5)
+
+    def test_wrapped_margin_is_the_worst(self):
+        # 390 degrees reads 30 and must be picked over 60, in both orders
+        self.assertAlmostEqual(worst([reduce_margin(390.0), reduce_margin(60.0)]), 30.0)
+        self.assertAlmostEqual(worst([reduce_margin(60.0), reduce_margin(390.0)]), 30.0)
+
     def test_worst_both_orders(self):
         self.assertEqual(worst([61.0, 57.5]), 57.5)
         self.assertEqual(worst([57.5, 61.0]), 57.5)
@@ -142,6 +174,68 @@ class Response(unittest.TestCase):
         time = np.linspace(0, 1e-6, 11)
         with self.assertRaises(MeasureError):
             settle_time(time, time, 2.0, 0.01)
+
+
+def second_order_step(zeta, natural=2 * np.pi * 1e6, start=1e-6, stop=30e-6, size=1e-3):
+    time = np.linspace(0, stop, 30001)
+    after = np.clip(time - start, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    angle = np.arccos(zeta)
+    response = 1 - np.exp(-zeta * natural * after) * np.sin(damped * after + angle) / np.sqrt(1 - zeta ** 2)
+    return time, 2.5 + size * response
+
+
+class Step(unittest.TestCase):
+    def test_known_second_order(self):
+        # zeta 0.5: 16.3% overshoot, 51.8 degrees
+        time, signal = second_order_step(0.5)
+        overshoot, step = step_overshoot(time, signal, 1e-6)
+        self.assertAlmostEqual(100 * overshoot, 16.30, delta=0.05)
+        self.assertAlmostEqual(step, 1e-3, delta=1e-6)
+        zeta = damping_from_overshoot(overshoot)
+        self.assertAlmostEqual(zeta, 0.5, delta=0.002)
+        self.assertAlmostEqual(margin_from_damping(zeta), 51.8, delta=0.2)
+
+    def test_falling_step(self):
+        # the same step downwards, and a lighter one, which must read worse
+        time, signal = second_order_step(0.5, size=-2e-3)
+        overshoot, step = step_overshoot(time, signal, 1e-6)
+        self.assertAlmostEqual(100 * overshoot, 16.30, delta=0.05)
+        self.assertAlmostEqual(step, -2e-3, delta=1e-6)
+        time, signal = second_order_step(0.3)
+        overshoot, _ = step_overshoot(time, signal, 1e-6)
+        self.assertAlmostEqual(100 * overshoot, 37.23, delta=0.05)
+        self.assertAlmostEqual(margin_from_damping(damping_from_overshoot(overshoot)), 33.3, delta=0.2)
+
+    def test_monotonic(self):
+        time = np.linspace(0, 30e-6, 3001)
+        signal = 1.0 + 1e-3 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+        overshoot, _ = step_overshoot(time, signal, 1e-6)
+        self.assertEqual(overshoot, 0.0)
+        self.assertEqual(damping_from_overshoot(overshoot), 1.0)
+        self.assertAlmostEqual(margin_from_damping(1.0), 76.3, delta=0.1)
+
+    def test_unsettled(self):
+        time, signal = second_order_step(0.02)
+        with self.assertRaises(MeasureError):
+            step_overshoot(time, signal, 1e-6)
+
+    def test_bad_records(self):
+        time, signal = second_order_step(0.5)
+        with self.assertRaises(MeasureError):
+            step_overshoot(time, signal, 0.0)
+        with self.assertRaises(MeasureError):
+            step_overshoot(time, np.full(time.size, 2.5), 1e-6)
+        garbled = signal.copy()
+        garbled[5000] = np.nan
+        with self.assertRaises(MeasureError):
+            step_overshoot(time, garbled, 1e-6)
+        with self.assertRaises(MeasureError):
+            step_overshoot(time[:1], signal[:1], 1e-6)
+        with self.assertRaises(MeasureError):
+            damping_from_overshoot(-0.1)
+        with self.assertRaises(MeasureError):
+            margin_from_damping(float("nan"))
 
 
 class Noise(unittest.TestCase):
