@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 MAIN_BENCHES := ac hd3 power startup cmfb model
 RULE    := ==========================================================================
 
-.PHONY: all netlists sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
+.PHONY: all netlists sim test unit signoff prestudy crossings nodesets vds-loop-nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
 
 all: netlists
 
@@ -51,6 +51,10 @@ prestudy: netlists
 # filter nodesets from the operating points at tt and slow
 nodesets: netlists
 	$(PYTHON) benches/nodesets.py
+
+# vds_loop bench nodesets from its operating points at every corner
+vds-loop-nodesets: netlists layout
+	$(PYTHON) benches/vds_loop_nodesets.py
 
 # every block's bench at the crossing conditions, outside CI
 crossings:

@@ -12,7 +12,8 @@ from measure import MeasureError  # noqa: E402
 from measure.distortion import harmonic_distortion  # noqa: E402
 from measure.fit import hd3_from_coefficients, odd_coefficients  # noqa: E402
 from measure.noise import contributor_shares, integrated_rms  # noqa: E402
-from measure.response import cutoff, peaking, phase_margin, settle_time, worst  # noqa: E402
+from measure.response import (cutoff, damping_from_overshoot, margin_from_damping, peaking,  # noqa: E402
+                              phase_margin, settle_time, step_overshoot, worst)
 from measure.spectrum import fundamental, hd3_dbc  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -145,6 +146,24 @@ def cmfb():
     print(f"cm_step_undershoot_pct = {undershoots[0]:.3f}")
 
 
+REPLICA_STEP_AT = 1e-6
+
+
+def vds_loop():
+    loops("loop", ["replica", "follower", "vsc", "csc", "feedforward"])
+
+    # closed replica loop after its 1 mV reference step, read as a second-order loop
+    step = table("replica_step.txt")
+    overshoot, size = step_overshoot(step[:, 0], step[:, 1], REPLICA_STEP_AT)
+    zeta = damping_from_overshoot(overshoot)
+    print("# zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2), "
+          "PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), no overshoot read as zeta = 1")
+    print(f"replica_step_drain_uv = {size * 1e6:.2f}")
+    print(f"replica_step_overshoot_pct = {overshoot * 100:.3f}")
+    print(f"replica_step_zeta = {zeta:.4f}")
+    print(f"replica_step_pm_deg = {margin_from_damping(zeta):.3f}")
+
+
 CELL_PEAK = 0.5
 
 
@@ -185,7 +204,7 @@ BENCHES = {
     "startup": startup,
     "supply": supply,
     "cmfb": cmfb,
-    "vds_loop": lambda: loops("loop", ["replica", "follower", "vsc", "csc", "feedforward"]),
+    "vds_loop": vds_loop,
 }
 
 

@@ -1,11 +1,19 @@
-* vds_loop: loop gain of the replica's loops and of one cell's boosters
+* vds_loop: loop gain of the replica's loops and of one cell's boosters, replica step
 * ==========================================================================
-* vds_loop.sp  loop gain of the replica and booster loops
+* vds_loop.sp  loop gains of the replica and boosters, replica step
 * ==========================================================================
 .include $ROOT/cells/vds_replica.spice
 .include $ROOT/benches/gm_cell_loops.spice
 .include $ROOT/params/trim.spice
 .options method=gear reltol=1e-4
+
+* From the default start Newton fails here, and at typical and slow gmin and
+* source stepping fail too. The transient operating point that ngspice falls
+* back to costs about 20 s per analysis and leaves VCM and the cell outputs
+* short of their DC levels. Every node is therefore started from the bench's
+* own operating point at its corner, and the printed Vds_v figures have rows,
+* so a latched state fails.
+.include $ROOT/benches/vds_loop_nodesets.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -57,8 +65,10 @@ icmfb AVDD VCMFB 2u
 xcmfbdiode VCMFB VCMFB 0 0 sg13_hv_nmos w=4u l=16u ng=1
 
 * Middlebrook's double injection at each opened loop: a series voltage from the
-* sensed node to the amplifier input, then a shunt current into that input
-vbrk_replica rrsense rdrain dc 0 ac 0
+* sensed node to the amplifier input, then a shunt current into that input.
+* In the transient the replica's series source steps by 1 mV at 1 us, which
+* moves the booster's reference with every loop closed.
+vbrk_replica rrsense rdrain dc 0 ac 0 pwl(0 0 1u 0 1.01u 1m)
 iinj_replica 0 rrsense dc 0 ac 0
 vbrk_follower rfvfg rfvf dc 0 ac 0
 iinj_follower 0 rfvfg dc 0 ac 0
@@ -74,6 +84,8 @@ set num_threads=1
 
 * operating point
 op
+set filetype=ascii
+write op_point.raw
 let vds_v_mv = 1000 * (v(avdd) - v(vdref))
 let cell_vds_v_mv = 1000 * (v(avdd) - v(cdvp))
 let vsbv_v = v(vsbv)
@@ -148,5 +160,9 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 wrdata loop_feedforward.txt loop_db loop_phase
 alter @iinj_feedforward[acmag] = 0
+
+* closed replica loop, 1 mV reference step
+tran 10n 11u
+wrdata replica_step.txt v(rdrain)
 .endc
 .end

@@ -159,5 +159,84 @@ class CommonModeStep(unittest.TestCase):
         self.assertIn("pm_deg", figures)
 
 
+class VdsLoop(unittest.TestCase):
+    NAMES = ("replica", "follower", "vsc", "csc", "feedforward")
+
+    def write(self, directory, turned="", second_pole=None, zeta=0.5, settled=True):
+        # 45 degree loops with their second pole at the crossing, one of them turned up by
+        # a pair of right-half-plane poles at 1 kHz (359.8 degrees at the crossing, gain
+        # unchanged) or given another second pole
+        frequency = np.logspace(2, 9, 561)
+        for name in self.NAMES:
+            pole = second_pole if second_pole and name == "follower" else 1e6
+            gain = 1e6 * np.hypot(1, 1e6 / pole)
+            loop = gain / (1j * frequency + 1) / (1 + 1j * frequency / pole)
+            if name == turned:
+                loop = loop * ((1 + 1j * frequency / 1e3) / (1 - 1j * frequency / 1e3)) ** 2
+            write_table(os.path.join(directory, f"loop_{name}.txt"), frequency,
+                        20 * np.log10(np.abs(loop)), np.degrees(np.angle(loop)))
+        # the drain falls by 1 mV after the step at 1 us
+        time = np.linspace(0, 11e-6, 1101)
+        after = np.clip(time - 1e-6, 0, None)
+        natural = 2 * np.pi * (1e6 if settled else 0.1e6)
+        damped = natural * np.sqrt(1 - zeta ** 2)
+        rise = 1 - np.exp(-zeta * natural * after) * np.sin(damped * after + np.arccos(zeta)) / np.sqrt(1 - zeta ** 2)
+        write_table(os.path.join(directory, "replica_step.txt"), time, 2.99 - 1e-3 * rise)
+
+    def test_known_answer(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory)
+            status, figures = run_post("vds_loop", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["pm_deg"], 45.0, delta=0.5)
+        self.assertAlmostEqual(figures["replica_step_drain_uv"], -1000.0, delta=1.0)
+        self.assertAlmostEqual(figures["replica_step_overshoot_pct"], 16.30, delta=0.1)
+        self.assertAlmostEqual(figures["replica_step_zeta"], 0.5, delta=0.003)
+        self.assertAlmostEqual(figures["replica_step_pm_deg"], 51.8, delta=0.3)
+
+    def test_turned_phase_reads_as_its_margin(self):
+        # the turn must not lift the replica's margin to 404.8 degrees
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, turned="replica")
+            status, figures = run_post("vds_loop", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["replica_pm_deg"], 44.8, delta=0.5)
+        self.assertAlmostEqual(figures["pm_deg"], 44.8, delta=0.5)
+
+    def test_worst_loop_both_orders(self):
+        # the follower's second pole at 3 MHz gives it 71.6 degrees, at 0.3 MHz 16.7
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, second_pole=3e6)
+            _, wider = run_post("vds_loop", directory)
+            self.write(directory, second_pole=0.3e6)
+            _, narrower = run_post("vds_loop", directory)
+        self.assertAlmostEqual(wider["follower_pm_deg"], 71.6, delta=0.5)
+        self.assertAlmostEqual(wider["pm_deg"], 45.0, delta=0.5)
+        self.assertAlmostEqual(narrower["follower_pm_deg"], 16.7, delta=0.5)
+        self.assertAlmostEqual(narrower["pm_deg"], 16.7, delta=0.5)
+
+    def test_monotonic_step(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, zeta=0.999999)
+            status, figures = run_post("vds_loop", directory)
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["replica_step_overshoot_pct"], 0.0)
+        self.assertAlmostEqual(figures["replica_step_pm_deg"], 76.3, delta=0.1)
+
+    def test_unsettled_step_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, zeta=0.02, settled=False)
+            status, _ = run_post("vds_loop", directory)
+        self.assertEqual(status, 1)
+
+    def test_missing_step_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory)
+            os.remove(os.path.join(directory, "replica_step.txt"))
+            status, figures = run_post("vds_loop", directory)
+        self.assertEqual(status, 1)
+        self.assertNotIn("replica_step_pm_deg", figures)
+
+
 if __name__ == "__main__":
     unittest.main()
