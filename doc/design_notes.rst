@@ -176,9 +176,9 @@ Latched common mode and the operating point
    of the filter, averaged from the operating points at typical and slow (nodes above 1.2 V are
    written below the supply), one file for the drawn filter and one for the schematic filter of
    the noise bench. Newton then converges directly at every corner and both temperature ends in
-   the ac and noise benches, which was checked in their run logs. The hd3_csc, cmfb, vds_loop,
-   startup and cell benches, whose hierarchy differs, still reach some operating points by the
-   transient fallback. The small-signal benches print their operating point (the common mode of
+   the ac and noise benches, which was checked in their run logs. The hd3_csc, cmfb, startup
+   and cell benches, whose hierarchy differs, still reach some operating points by the transient
+   fallback. The vds_loop bench has nodesets of its own (below). The small-signal benches print their operating point (the common mode of
    X and Y less VCM, the CMFB control voltages, the replica's Vds_v), and project rows hold those
    figures in range at every corner, so a latched state fails its rows. The startup bench starts
    from both wrong states and leaves them.
@@ -200,8 +200,86 @@ Replica loop response at the fast corner
    (I_r, VBTAIL and VBLD, the booster load). The printed margin then wraps past 360 degrees
    (426 degrees, that is 66 degrees past a full turn). The VBLD decoupling was cut from 20u to 6u
    square, which removed a sharp resonance near 15 kHz at typical. The closed loop settles in the
-   startup bench at every corner, from the supply ramp and from both wrong states, which stands
-   for its stability until the replica's own start-up loop is opened in a bench of its own.
+   startup bench at every corner, from the supply ramp and from both wrong states. The margin
+   past a full turn passed its row, and the replica loop now has a step check of its own (next
+   entry).
+
+Wrapped margin of the replica loop
+   At the fast corner the vds_loop bench printed 427.5 degrees for the replica loop, and
+   vds_loop_pm (at least 55 degrees) passed on it. A margin of 390 degrees, which is 30 degrees,
+   would have passed as well. The margin was 180 degrees plus the loop's phase unwrapped from
+   100 Hz, and the replica's opened loop has a right-half-plane pole, so at fast its phase
+   already stands at +168 degrees at 100 Hz (89 dB of gain) and meets the 2.24 MHz crossing a
+   full turn above the usual range. Every margin is now reduced into (-180, 180] degrees, so
+   427.5 reads 67.5.
+
+   A margin read at the crossing does not show whether a loop with an open-loop pole in the
+   right half-plane is stable, so the replica loop also gets a closed-loop check at every corner.
+   In a transient of the vds_loop bench with every loop closed, the series source at the
+   replica's booster gate steps by 1 mV with a 10 ns edge, which moves the booster's reference.
+   The overshoot of the replica drain gives the damping ratio and the phase margin of the
+   second-order loop with the same overshoot, and the project row vds_loop_step_pm holds that
+   margin to the same 55 degrees. The table below gives the figures of ``signoff sim
+   signoff/railquietfilter.toml vds_loop --corner CORNER`` with the nodesets of the next entry
+   (schematic replica and cell core, extracted gm_cell loads).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Replica margin, unwrapped (deg)
+        - Replica margin, reduced (deg)
+        - Worst loop (deg)
+        - Step overshoot (%)
+        - Damping ratio
+        - Step margin (deg)
+      * - tt
+        - 65.8
+        - 65.8
+        - 65.8
+        - 12.04
+        - 0.559
+        - 56.3
+      * - slow
+        - 64.5
+        - 64.5
+        - 60.6 (CSC)
+        - 6.73
+        - 0.652
+        - 62.4
+      * - fast
+        - 427.5
+        - 67.5
+        - 67.5
+        - 19.08
+        - 0.466
+        - 49.0
+
+   At fast the step margin of 49.0 degrees misses vds_loop_step_pm, and the row is not on the
+   pending list. The drain covers 95% of the step within 0.2 us, and the overshoot is a second
+   swing that peaks 0.84 us after the step, while VBLD and VSBV move. Diagnostic ngspice runs of
+   the fast run deck held one line at a time with an added 1 uF capacitor, which is not part of
+   the design: the overshoot fell to 3.0% with VBLD held and rose to 36.6% with VSBV held and
+   26.0% with VBTAIL held. The swing therefore comes through VBLD, the booster loads' line in the
+   self-biased current loop, and no repair has been tried yet. The CSC booster loop also starts
+   near -180 degrees at 100 Hz with 12 to 30 dB of gain, which points to a right-half-plane pole
+   of its opened loop (through the common source and VSBC). Its margin did not wrap, and it has no
+   step check.
+
+Transient operating point in the vds_loop bench
+   From the default start Newton failed in the vds_loop bench, and at typical and slow gmin and
+   source stepping failed as well, so its op and each of its ten ac analyses began from ngspice's
+   transient fallback, and a run took 198 s at typical and 207 s at slow (104 s at fast, where
+   source stepping converged). The fallback's point is no DC solution. At typical, Newton's point
+   has VCM 32 mV higher and the high-impedance outputs of the cell under test 0.77 V higher, and
+   the CSC loop's margin is 66.2 degrees there against 92.7 from the fallback's point. At slow the
+   replica step read 12.4% overshoot (55.9 degrees) from the fallback's point against 6.7% (62.4
+   degrees) from Newton's. ``make vds-loop-nodesets`` (benches/vds_loop_nodesets.py) now writes a
+   nodeset for each node of the bench from its operating points at typical, slow and fast, picked
+   in the file by the corner's supply. It leaves out the nets that the extractor numbers in the
+   drawn loads, because a nodeset on a net that is gone voids the run. Newton then converges
+   directly at every corner, with no gmin, source stepping or transient messages in the run logs,
+   and a run takes 20 s.
 
 Replica loop bench
    A port typo in the vds_loop bench left a booster gate floating and the matrix singular. The
