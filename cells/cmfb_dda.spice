@@ -33,22 +33,24 @@ xrdb  srcbn srcbr AVSS rppd w=1u l=200u
 * --------------------------------------------------------------------------
 * Load mirror
 * --------------------------------------------------------------------------
-* Diode and load are five sink units each at 10 uA, so at balance VCMFB
-* sits on the gate voltage of a sink unit carrying 2 uA.
+* Diode and load are five units each at 10 uA, at the W/L of a gm_cell sink
+* unit, so at balance VCMFB sits on the gate voltage of a sink unit carrying
+* 2 uA. The wider units also lower the gain above the compensation zero,
+* which the doubled sink gate load needs for its phase margin.
 
 * diode on the sensed side
-xmd1  sense sense AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xmd2  sense sense AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xmd3  sense sense AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xmd4  sense sense AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xmd5  sense sense AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
+xmd1  sense sense AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xmd2  sense sense AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xmd3  sense sense AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xmd4  sense sense AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xmd5  sense sense AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
 
 * load on the reference side
-xml1  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xml2  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xml3  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xml4  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
-xml5  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1
+xml1  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xml2  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xml3  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xml4  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
+xml5  VCMFB load_gate AVSS AVSS sg13_hv_nmos w=4u l=8u ng=1
 
 * --------------------------------------------------------------------------
 * Compensation
