@@ -118,7 +118,17 @@ xm_sukikl VBLD   START  AVSS   AVSS   sg13_hv_nmos w=1u   l=40u   ng=1   $ few u
 * --------------------------------------------------------------------------
 xc_vdref  VDREF  AVDD   cap_cmim w=40u l=40u
 xc_irefc  IREFC  AVDD   cap_cmim w=20u l=20u
-xc_vbtail VBTAIL AVDD   cap_cmim w=20u l=20u
+
+* VBTAIL is paced to VBLD. A change of I_r moves VSBV through the fold
+* sources and the booster Vgs through VBLD by the same amount in opposite
+* directions. VBLD's 3.5 uS diode drives the booster loads of every cell and
+* takes about 0.7 us, while VBTAIL on 20u alone took 0.1 us, and the replica
+* drain then overshot a step by 19% at fast.
+xc_vbtail VBTAIL AVDD   cap_cmim w=30u l=30u                           $ 5.4 pF in four
+xc_vbtl2  VBTAIL AVDD   cap_cmim w=30u l=30u
+xc_vbtl3  VBTAIL AVDD   cap_cmim w=30u l=30u
+xc_vbtl4  VBTAIL AVDD   cap_cmim w=30u l=30u
+
 xc_vbld   VBLD   AVDD   cap_cmim w=6u l=6u
 xc_vbnc   VBNC   AVSS   cap_cmim w=20u l=20u
 xc_vbn    VBN    AVSS   cap_cmim w=20u l=20u
