@@ -261,10 +261,10 @@ Wrapped margin of the replica loop
    the fast run deck held one line at a time with an added 1 uF capacitor, which is not part of
    the design: the overshoot fell to 3.0% with VBLD held and rose to 36.6% with VSBV held and
    26.0% with VBTAIL held. The swing therefore comes through VBLD, the booster loads' line in the
-   self-biased current loop, and no repair has been tried yet. The CSC booster loop also starts
-   near -180 degrees at 100 Hz with 12 to 30 dB of gain, which points to a right-half-plane pole
-   of its opened loop (through the common source and VSBC). Its margin did not wrap, and it has no
-   step check.
+   self-biased current loop. The cause and the repair are given under Replica step at the fast
+   corner below. The CSC booster loop also starts near -180 degrees at 100 Hz with 12 to 30 dB of
+   gain, which points to a right-half-plane pole of its opened loop (through the common source and
+   VSBC). Its margin did not wrap, and it has no step check.
 
 Transient operating point in the vds_loop bench
    From the default start Newton failed in the vds_loop bench, and at typical and slow gmin and
@@ -280,6 +280,79 @@ Transient operating point in the vds_loop bench
    drawn loads, because a nodeset on a net that is gone voids the run. Newton then converges
    directly at every corner, with no gmin, source stepping or transient messages in the run logs,
    and a run takes 20 s.
+
+Replica step at the fast corner
+   The replica's 1 mV step overshot by 19.1% at fast (49.0 degrees against the 55 of
+   vds_loop_step_pm), and a rerun of the unchanged sources gave 18.96% (49.2 degrees). The
+   replica current acts on the drain through two lines in opposite directions. Through VBTAIL and
+   the fold sources of the booster line it moves VSBV, and through VBLD it moves the load current
+   and so the Vgs of the booster. At DC the two cancel, which is why the drain tracks VDREF (after
+   the step at fast VSBV falls by 244 uV and the booster Vgs rises by as much). In time they did
+   not. The VBLD diode (3.5 uS at fast) drives the booster loads of every cell, about 2.5 pF, and
+   takes about 0.7 us, while VBTAIL on its 20 um capacitor took 0.1 us. Until VBLD caught up, the
+   fold sources alone moved VSBV, which is positive feedback on the drain. That gave the second
+   swing of the step and the right-half-plane pole of the opened loop. Holding VBLD removed the
+   swing only because it removed the opposing line as well.
+
+   The VBTAIL capacitor is now four cap_cmim units of 30 um square (5.4 pF at typical), which
+   paces VBTAIL to VBLD. A capacitor moves no DC level, and Vds_v, VSBV, VBLD, VBTAIL and VBN are
+   unchanged to the printed digits. The opened replica loop has lost its right-half-plane pole
+   (-94.5 degrees at 100 Hz at fast, +126 before). Other capacitors were tried in bare ngspice
+   runs of the fast run deck with the replica core replaced: a larger VBLD capacitor made the
+   overshoot worse (31.9% with 40 um square), and larger capacitors on the booster gate or on
+   RDIODE left it unchanged. The follower loop loses margin as VBTAIL slows, so the size was taken
+   where the step margin and the follower's margin are about equal at fast (62.3 and 62.3 degrees
+   with three 30 um units added to the 20 um one, 64.1 and 61.4 with four 30 um units).
+
+   The table below gives the figures of ``signoff sim signoff/railquietfilter.toml vds_loop
+   --corner CORNER`` before and after the change (schematic replica and cell core, extracted
+   gm_cell loads). Newton converged directly in every run, so the nodesets were kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Step overshoot before (%)
+        - Step margin before (deg)
+        - Step overshoot after (%)
+        - Step margin after (deg)
+        - Replica loop after (deg)
+        - Follower loop after (deg)
+        - Worst loop after (deg)
+      * - tt
+        - 11.98
+        - 56.4
+        - 3.03
+        - 67.4
+        - 63.4
+        - 63.8
+        - 63.4 (replica)
+      * - slow
+        - 6.70
+        - 62.5
+        - 1.79
+        - 69.4
+        - 62.6
+        - 67.1
+        - 60.6 (CSC)
+      * - fast
+        - 18.96
+        - 49.2
+        - 5.40
+        - 64.1
+        - 64.7
+        - 61.4
+        - 61.4 (follower)
+
+   The follower loop fell from 75.3, 74.6 and 76.9 degrees at typical, slow and fast. At typical
+   the CSC loop gain now dips just below 0 dB near 1.36 MHz before its last crossing at 2.72 MHz,
+   so the bench prints 95.3 degrees at that first crossing. The margin at the last crossing is
+   66.0 degrees, as before, and every crossing of every loop keeps at least 60.6 degrees at every
+   corner. The startup bench at fast settles in 11.2 us (11.5 to 11.6 before) and leaves the
+   wrong states in 43.2 to 43.4 us (43.3 to 43.4 before), with the tone gain unchanged (-0.016
+   and -0.043 dB). The ac bench at typical with ``--samples 0`` gives the same cutoffs, 50.118
+   and 200.44 kHz, and the same spread over both temperature ends (39.257 to 63.455 kHz and
+   157.35 to 253.59 kHz).
 
 Replica loop bench
    A port typo in the vds_loop bench left a booster gate floating and the matrix singular. The
