@@ -54,25 +54,32 @@ def reduce_margin(margin_deg):
 
 
 def phase_margin(frequency, gain_db, phase_deg):
-    """Phase margin at the first 0 dB crossing of a loop gain given as T = -A*B.
+    """Worst phase margin over every 0 dB crossing of a loop gain given as T = -A*B.
 
-    phase_deg is the phase of the loop gain itself. The margin is 180 degrees
-    plus that phase, reduced into (-180, 180] degrees.
+    phase_deg is the phase of the loop gain itself. The margin at a crossing
+    is 180 degrees plus that phase, reduced into (-180, 180] degrees. A loop
+    gain that grazes 0 dB crosses it more than once, and the last crossing
+    can hold the smaller margin. Returns the margin and its crossing.
     """
     frequency, (gain_db, phase_deg) = _check(frequency, gain_db, phase_deg)
     if not (np.all(np.isfinite(gain_db)) and np.all(np.isfinite(phase_deg))):
         raise MeasureError("loop gain holds nan or inf")
     if gain_db[0] <= 0:
         raise MeasureError("loop gain is below 0 dB at the lowest frequency")
-    crossing = _log_cross(frequency, gain_db, 0.0)
-    if crossing is None:
+    crossings = []
+    for index in np.nonzero(np.sign(gain_db[1:]) != np.sign(gain_db[:-1]))[0]:
+        f0, f1 = np.log10(frequency[index]), np.log10(frequency[index + 1])
+        g0, g1 = gain_db[index], gain_db[index + 1]
+        crossings.append(10 ** (f0 - g0 * (f1 - f0) / (g1 - g0)))
+    if not crossings:
         raise MeasureError("loop gain never crosses 0 dB")
 
     # A loop with a right-half-plane pole turns its phase up, and the unwrapped
     # phase can pass a full turn, which would read as a huge margin.
     phase = np.degrees(np.unwrap(np.radians(phase_deg)))
-    at_crossing = np.interp(np.log10(crossing), np.log10(frequency), phase)
-    return reduce_margin(180.0 + at_crossing), crossing
+    margins = [(reduce_margin(180.0 + np.interp(np.log10(crossing), np.log10(frequency), phase)), crossing)
+               for crossing in crossings]
+    return min(margins)
 
 
 def worst(values, lowest=True):

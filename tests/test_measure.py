@@ -118,6 +118,20 @@ class Response(unittest.TestCase):
         margin, _ = phase_margin(frequency, gain, phase)
         self.assertAlmostEqual(margin, 90.0, delta=0.5)
 
+    def test_margin_at_the_last_crossing(self):
+        # A resonant bump lifts the gain back over 0 dB after a first crossing at
+        # 100 kHz with a large margin. The third crossing at 1 MHz holds 45 degrees.
+        frequency = np.logspace(1, 9, 1601)
+        gain = np.where(frequency < 1e5, 20.0, np.where(frequency < 4e5, -1.0, np.where(frequency < 1e6, 1.0, -20.0)))
+        phase = np.where(frequency < 5e5, -60.0, -135.0)
+        margin, crossing = phase_margin(frequency, gain, phase)
+        self.assertAlmostEqual(margin, 45.0, delta=0.01)
+        self.assertAlmostEqual(crossing / 1e6, 1.0, delta=0.02)
+        # with the late part of the loop healthier, the first crossing is the worst
+        margin, crossing = phase_margin(frequency, gain, np.where(frequency < 5e5, -135.0, -60.0))
+        self.assertAlmostEqual(margin, 45.0, delta=0.01)
+        self.assertAlmostEqual(crossing / 1e5, 1.0, delta=0.02)
+
     def test_margin_no_crossing(self):
         frequency = np.logspace(1, 3, 20)
         with self.assertRaises(MeasureError):
