@@ -28,14 +28,24 @@ rtinn tdriven TINN 1k
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
-vinp drivep VCM dc {incm} sin({incm} 0.255 10k)
-vinn driven VCM dc {incm} sin({incm} -0.255 10k)
-vtinp tdrivep TVCM dc {incm} sin({incm} 0.255 10k)
-vtinn tdriven TVCM dc {incm} sin({incm} -0.255 10k)
+vinp drivep VCM dc {incm} ac 0.5 sin({incm} 0.255 10k)
+vinn driven VCM dc {incm} ac 0.5 180 sin({incm} -0.255 10k)
+vtinp tdrivep TVCM dc {incm} ac 0.5 sin({incm} 0.255 10k)
+vtinn tdriven TVCM dc {incm} ac 0.5 180 sin({incm} -0.255 10k)
 
 .control
 set num_threads=1
-tran 0.1u 800u 0 0.1u
+
+* cutoffs, the check of equal G
+ac dec 50 100 10meg
+let gain = db(v(outp, outn) / v(inp, inn))
+let twin_gain = db(v(toutp, toutn) / v(tinp, tinn))
+wrdata hd3_csc_ac.txt gain twin_gain
+
+* spectra
+* 100 us to settle and the four periods that the post takes. The twin, the
+* slower of the two, holds its HD3 within 0.01 dB from 60 us on at typical.
+tran 0.1u 500u 0 0.1u
 let vout = v(outp) - v(outn)
 let tout = v(toutp) - v(toutn)
 wrdata hd3_out.txt vout

@@ -66,6 +66,14 @@ def hd3_csc():
     print(f"csc_only_out_vpp = {2 * fundamental(twin[:, 0], twin[:, 1], TONE, 4):.4f}")
     print(f"improvement_db = {twin_dbc - full_dbc:.3f}")
 
+    # equal G shows as equal cutoffs, since the passband gain is GIN over GFB
+    response = table("hd3_csc_ac.txt", 4)
+    full_khz = cutoff(response[:, 0], response[:, 1]) / 1e3
+    twin_khz = cutoff(response[:, 2], response[:, 3]) / 1e3
+    print(f"fc_khz = {full_khz:.3f}")
+    print(f"csc_only_fc_khz = {twin_khz:.3f}")
+    print(f"csc_only_fc_difference_pct = {100 * (twin_khz / full_khz - 1):.3f}")
+
 
 def _settle(name, quiet_from, quiet_to):
     data = table(name)

@@ -9,10 +9,11 @@
 * --------------------------------------------------------------------------
 * Current-biased pair (CSC)
 * --------------------------------------------------------------------------
-* w 20.1u l 16u, two fingers: G on nine VBTAIL units, equal to gm_cell;
-* the twin filter's cutoff lands within 2% of the filter's at typical
-xmcp  dcp  INP  s    s    sg13_hv_pmos w=20.1u l=16u ng=2
-xmcn  dcn  INN  s    s    sg13_hv_pmos w=20.1u l=16u ng=2
+* w 25.6u l 16u, two fingers, on nine VBTAIL units
+* The width gives the twin filter the filter's cutoff at typical, so both
+* run at one G. The hd3_csc bench prints the two cutoffs side by side.
+xmcp  dcp  INP  s    s    sg13_hv_pmos w=25.6u l=16u ng=2
+xmcn  dcn  INN  s    s    sg13_hv_pmos w=25.6u l=16u ng=2
 
 * tail, nine VBTAIL units
 xmt1  s    VBTAIL AVDD AVDD sg13_hv_pmos w=10u l=2u ng=2
@@ -30,11 +31,12 @@ xmt9  s    VBTAIL AVDD AVDD sg13_hv_pmos w=10u l=2u ng=2
 * sit I_c*R_c below S. The diode is one booster device at the booster
 * current, so their Vgs cancel.
 xmic  s    IREFC AVDD AVDD  sg13_hv_pmos w=20u l=2u  ng=2
-* R_c drawn as four segments like R_v in the replica
+* R_c, three segments as in gm_cell
+* make netlists stops when this source line differs from the cell's, because
+* Vds_c sets both G and a3 of the CSC pair.
 xrc1  s    rc1   AVSS       rppd         w=1u  l=72.5u
 xrc2  rc1  rc2   AVSS       rppd         w=1u  l=72.5u
-xrc3  rc2  rc3   AVSS       rppd         w=1u  l=72.5u
-xrc4  rc3  t     AVSS       rppd         w=1u  l=72.5u
+xrc3  rc2  t     AVSS       rppd         w=1u  l=72.5u
 xmdc  t    t     vsbc AVSS  sg13_hv_nmos w=16u l=16u ng=2
 xmsc  vsbc VBNC  AVSS AVSS  sg13_hv_nmos w=2u  l=4u  ng=1
 xmsb1 vsbc VBN   AVSS AVSS  sg13_hv_nmos w=2u  l=8u  ng=1
@@ -43,7 +45,7 @@ xmsb3 vsbc VBN   AVSS AVSS  sg13_hv_nmos w=2u  l=8u  ng=1
 xmsb4 vsbc VBN   AVSS AVSS  sg13_hv_nmos w=2u  l=8u  ng=1
 
 * CSC regulated cascodes
-* w 40u: low Vsg keeps the booster out of triode
+* w 80u: low Vsg keeps the booster out of triode
 xmkcp outn gcp  dcp  dcp  sg13_hv_pmos w=80u l=4u  ng=8
 xmkcn outp gcn  dcn  dcn  sg13_hv_pmos w=80u l=4u  ng=8
 xmbcp gcp  dcp  vsbc AVSS sg13_hv_nmos w=16u l=16u ng=2

@@ -121,6 +121,53 @@ class Harmonics(unittest.TestCase):
         self.assertEqual(figures, {})
 
 
+class TwinComparison(unittest.TestCase):
+    def write(self, directory, filter_khz, twin_khz):
+        # filter at -60 dBc and twin at -40 dBc, each a Butterworth biquad at its own cutoff
+        time = np.linspace(0, 500e-6, 5001)
+        phase = 2 * np.pi * 10e3 * time
+        write_table(os.path.join(directory, "hd3_out.txt"), time, 0.5 * np.sin(phase) + 0.5e-3 * np.sin(3 * phase))
+        write_table(os.path.join(directory, "hd3_csc_out.txt"), time, 0.5 * np.sin(phase) + 5e-3 * np.sin(3 * phase))
+        frequency = np.logspace(2, 7, 251)
+        write_table(os.path.join(directory, "hd3_csc_ac.txt"), frequency,
+                    -10 * np.log10(1 + (frequency / (filter_khz * 1e3)) ** 4),
+                    -10 * np.log10(1 + (frequency / (twin_khz * 1e3)) ** 4))
+
+    def test_known_answer(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 50.0, 51.0)
+            status, figures = run_post("hd3_csc", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["improvement_db"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["fc_khz"], 50.0, delta=0.1)
+        self.assertAlmostEqual(figures["csc_only_fc_khz"], 51.0, delta=0.1)
+        self.assertAlmostEqual(figures["csc_only_fc_difference_pct"], 2.0, delta=0.1)
+
+    def test_difference_sign(self):
+        # the twin is the one compared, so a slower twin reads negative
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 51.0, 50.0)
+            _, figures = run_post("hd3_csc", directory)
+        self.assertAlmostEqual(figures["csc_only_fc_difference_pct"], -1.96, delta=0.1)
+
+    def test_missing_response_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 50.0, 50.0)
+            os.remove(os.path.join(directory, "hd3_csc_ac.txt"))
+            status, figures = run_post("hd3_csc", directory)
+        self.assertEqual(status, 1)
+        self.assertNotIn("csc_only_fc_difference_pct", figures)
+
+    def test_garbled_response_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 50.0, 50.0)
+            with open(os.path.join(directory, "hd3_csc_ac.txt"), "a") as out:
+                out.write("1e7 -80.0 1e7\n")
+            status, figures = run_post("hd3_csc", directory)
+        self.assertEqual(status, 1)
+        self.assertNotIn("csc_only_fc_difference_pct", figures)
+
+
 class CommonModeStep(unittest.TestCase):
     def write(self, directory, x_settle, y_settle):
         # exponential recovery of each node after the step at 20 us, with time constants
