@@ -5,9 +5,11 @@ PYTHON  ?= python3
 CONFIG  := signoff/railquietfilter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac hd3 power startup cmfb model
+# cores for signoff and the model bench, from make's -j when given
+CORES   ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),2)
 RULE    := ==========================================================================
 
-.PHONY: all netlists csc-line sim test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
+.PHONY: all netlists csc-line sim model-figures test unit signoff prestudy crossings nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups clean FORCE
 
 all: netlists
 
@@ -47,10 +49,23 @@ cells/filter_core_csc.spice: cells/filter_core.spice FORCE
 	    -e 's/^\.subckt filter_core /.subckt filter_core_csc /' \
 	    -e 's/^\.ends filter_core$$/.ends filter_core_csc/' $< > $@
 
-sim: netlists
-	@for bench in $(MAIN_BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Every main bench runs at typical and prints its figures. A missed row is
+# printed and the next bench runs, and only a bench that could not run (a
+# crash, a row left unmeasured, a configuration error) fails the target.
+sim: netlists layout
+	@mkdir -p build/sim; crashed=; \
+	for bench in $(MAIN_BENCHES); do \
+	    echo "$(RULE)"; echo "$$bench, tt"; \
+	    { MODEL_WORKERS=$(CORES) signoff sim $(CONFIG) $$bench --corner tt -j $(CORES) --out build/sim/$$bench; \
+	      echo $$? > build/sim/$$bench.exit; } 2>&1 | tee build/sim/$$bench.log; \
+	    if [ "$$(cat build/sim/$$bench.exit)" -gt 1 ] || grep -q ', not measured' build/sim/$$bench.log; then \
+	        crashed="$$crashed $$bench"; \
+	    fi; \
+	done; \
+	echo "$(RULE)"; \
+	grep -h '^row .*, missed' $(MAIN_BENCHES:%=build/sim/%.log) | sed 's/^/missed: /'; \
+	if [ -n "$$crashed" ]; then echo "could not run:$$crashed"; exit 1; fi; \
+	echo "every main bench ran"
 
 prestudy: netlists
 	signoff sim $(CONFIG) prestudy --corner tt
@@ -60,6 +75,11 @@ prestudy: netlists
 # filter nodesets from the operating points at tt and slow
 nodesets: netlists
 	$(PYTHON) benches/nodesets.py
+
+# model HD3 and supply rejection beside the transistors, figures without a
+# limit, outside CI, written into doc/design_notes.rst
+model-figures: netlists layout
+	$(PYTHON) benches/model_figures.py $(CORES)
 
 # every block's bench at the crossing conditions, outside CI
 crossings:

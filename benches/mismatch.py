@@ -5,9 +5,7 @@
 import math
 import re
 import shutil
-import subprocess
 import sys
-import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,9 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
+from measure.notes import list_table, paragraph, simulate, write_section  # noqa: E402
 from measure.statistics import distribution, read_printed_samples, read_sample_values  # noqa: E402
 
-CONFIG = "signoff/railquietfilter.toml"
 OUT = ROOT / "build" / "mismatch"
 NOTES = ROOT / "doc" / "design_notes.rst"
 COPIED = ("cells", "benches", "params", "measure", "signoff", "build/gm_cell.gds")
@@ -105,17 +103,6 @@ def project_copy(folder, group):
 # ==========================================================================
 
 
-def simulate(root, bench, corner, samples, settings, extra, out, cores=1):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "-j", str(cores),
-               "--out", str(out)] + extra
-    for key, value in settings.items():
-        command += ["--at", f"{key}={value}"]
-    done = subprocess.run(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (Path(out) / "signoff.log").write_text(done.stdout)
-    if done.returncode not in (0, 1) or "SIGNOFF ERROR" in done.stdout:
-        raise MeasureError(f"signoff sim failed in {root} (exit {done.returncode}); see {out}/signoff.log")
-
-
 def run_groups(names, bench):
     start = time.monotonic()
 
@@ -152,17 +139,6 @@ def run_distribution():
 # ==========================================================================
 # Notes
 # ==========================================================================
-
-
-def paragraph(text):
-    return textwrap.fill(text, width=100, break_on_hyphens=False)
-
-
-def list_table(title, header, lines):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text += [f"   * - {line[0]}"] + [f"     - {cell}" for cell in line[1:]]
-    return text + [""]
 
 
 def groups_text(results, seconds):
@@ -207,17 +183,6 @@ def distribution_text(results, seconds):
              f"is that mean plus three sigma. Every sample is counted, "
              f"failures too. The table below gives the distribution."), ""]
             + list_table("HD3 over 100 mismatch samples", header, lines))
-
-
-def write_section(path, marker, text):
-    """Replace the lines between the marker's begin and end comments of path."""
-    begin, end = f".. {marker} begin", f".. {marker} end"
-    notes = Path(path).read_text()
-    if notes.count(begin) != 1 or notes.count(end) != 1 or notes.index(begin) > notes.index(end):
-        raise MeasureError(f"{path} has no single {begin} ... {end} block")
-    head, _, rest = notes.partition(begin)
-    _, _, tail = rest.partition(end)
-    Path(path).write_text(head + begin + "\n\n" + "\n".join(text) + "\n\n" + end + tail)
 
 
 def main(argv):

@@ -26,8 +26,8 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 MISMATCH = "_mismatch" in open(HEADER).read()
 
-# one ngspice or vvp thread a run, four runs at a time
-WORKERS = 4
+# one ngspice or vvp thread a run, four runs at a time unless MODEL_WORKERS says
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 CODES = range(8)
 NOMINAL_KHZ = (50.0, 200.0)
 CELL_PEAK = 1.2
@@ -325,7 +325,7 @@ def filter_supply(range_value):
 # Fit, model runs and figures
 # ==========================================================================
 
-def main():
+def main(figures):
     code = committed_code(ROOT)
     sizes = core_sizes()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -334,8 +334,8 @@ def main():
         pair = pool.submit(buffers, code)
         response = pool.submit(cell_response, code)
         transistor_cutoffs = [pool.submit(filter_cutoff, value) for value in (0, 1)]
-        transistor_hd3 = None if MISMATCH else pool.submit(filter_hd3)
-        transistor_supply = [pool.submit(filter_supply, value) for value in (0, 1)] if MISMATCH else None
+        transistor_hd3 = pool.submit(filter_hd3) if figures and not MISMATCH else None
+        transistor_supply = [pool.submit(filter_supply, value) for value in (0, 1)] if figures and MISMATCH else None
 
         # parameter file
         values = {"VDD_FIT": VDD, "TRIM_CODE": code, "CELL_LAG": response.result()}
@@ -380,10 +380,10 @@ def main():
         print(f"cutoff_error_pct = {largest:.3f}")
 
         # HD3 at 1 Vpp output, 10 kHz, low range
-        model_dbc, model_vpp = model_hd3(binary, DIRECTORY, HD3_TONE, HD3_INPUT_PEAK, HD3_STOP)
-        print(f"model_hd3_dbc = {model_dbc:.3f}")
-        print(f"model_hd3_out_vpp = {model_vpp:.4f}")
         if transistor_hd3 is not None:
+            model_dbc, model_vpp = model_hd3(binary, DIRECTORY, HD3_TONE, HD3_INPUT_PEAK, HD3_STOP)
+            print(f"model_hd3_dbc = {model_dbc:.3f}")
+            print(f"model_hd3_out_vpp = {model_vpp:.4f}")
             filter_dbc = transistor_hd3.result()
             print(f"filter_hd3_dbc = {filter_dbc:.3f}")
             print(f"hd3_difference_db = {model_dbc - filter_dbc:.3f}")
@@ -401,8 +401,11 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["figures"]):
+        print("usage: model.py [figures]", file=sys.stderr)
+        sys.exit(2)
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:] == ["figures"]))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,7 +26,8 @@ from measure.model import (PARAMETER_FILE, STEP, compile_model, read_parameters,
                            tone_gain)
 from measure.table import read_table  # noqa: E402
 
-FITTED = ROOT / "build" / "signoff" / "railquietfilter.sim.model" / "spec" / "model"
+# fitted runs that make model-figures leaves, corners and samples apart
+FITTED = ROOT / "build" / "model_figures"
 DOC = ROOT / "doc" / "linearity.rst"
 NOMINAL = ("tt", "slow", "fast")
 SAMPLES = tuple(f"tt_sample_{number}" for number in range(1, 6))
@@ -86,10 +87,10 @@ def check_tools(*tools):
 
 
 def fitted_file(run, name):
-    path = FITTED / run / name
+    path = FITTED / ("samples" if "_sample_" in run else "corners") / "spec" / "model_figures" / run / name
     if not path.is_file():
         raise MeasureError(f"{path}: missing, so fitted run {run} cannot be used "
-                           f"(the model bench writes it at {run})")
+                           f"(make model-figures writes it)")
     return path
 
 

@@ -3,10 +3,7 @@
 # ==========================================================================
 import importlib.util
 import os
-import tempfile
 import unittest
-
-from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = importlib.util.spec_from_file_location("mismatch", os.path.join(ROOT, "benches", "mismatch.py"))
@@ -34,26 +31,6 @@ class KeepOnly(unittest.TestCase):
         text = mismatch.keep_only(CELL, "bias", {"gm_cell": r".*"})
         self.assertEqual(text.count("mm_ok=0"), 3)
         self.assertEqual(mismatch.keep_only(CELL, "bias", {"*": r".*"}).count("mm_ok=0"), 0)
-
-
-class WriteSection(unittest.TestCase):
-    def test_block_replaced(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "notes.rst")
-            with open(path, "w") as out:
-                out.write("head\n.. demo begin\nold\n.. demo end\ntail\n")
-            mismatch.write_section(path, "demo", ["new"])
-            with open(path) as handle:
-                self.assertEqual(handle.read(), "head\n.. demo begin\n\nnew\n\n.. demo end\ntail\n")
-
-    def test_missing_or_reversed_markers_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "notes.rst")
-            for text in ("head\n", ".. demo end\n.. demo begin\n", ".. demo begin\n.. demo begin\n.. demo end\n"):
-                with open(path, "w") as out:
-                    out.write(text)
-                with self.assertRaises(MeasureError):
-                    mismatch.write_section(path, "demo", ["new"])
 
 
 if __name__ == "__main__":
