@@ -230,6 +230,10 @@ describes, with the three-segment R_c of the CSC drain line and the banks of sec
      - ``signoff sim signoff/railquietfilter.toml trim --corner tt``
      - the trim bench's gm_cell on the real bias, extracted
      - not a sign-off
+   * - R6
+     - ``signoff sim signoff/railquietfilter.toml hd3_csc --corner tt``
+     - filter with the extracted gm_cell, CSC-only twin on schematic with three R_c segments
+     - not a sign-off
 
 In R1 the filter runs with the extracted gm_cell (C-only extraction of layout/gm_cell.tcl), and
 every other block (bias, vds_replica, cmfb_dda, cap_bank, sf_buffer) runs on its schematic. The
@@ -237,8 +241,10 @@ noise bench runs the whole filter on its schematic, as the specification asks. T
 opens the booster loops of the schematic gm_cell core, with the drawn drain wiring added as lumped
 capacitance and extracted cells as its loads. The pre-study sweeps the schematic devices alone.
 R2 runs the model bench alone at tt, slow and fast and at five mismatch samples at tt, and gave
-the same figures as the model bench inside R1. Every transistor figure is taken from R1 and every
-model figure from R2. The Source column of each table
+the same figures as the model bench inside R1, when that bench still took the model's HD3 and
+supply rejection. R6 runs the hd3_csc bench alone at tt after the CSC-only twin went to the cell's
+three R_c segments, where R1 still ran it on four and read 27.5 dB. Every other transistor figure
+is taken from R1 and every model figure from R2. The Source column of each table
 names the run and the netlist that give the figure.
 
 Where a row runs several conditions at one corner (both ranges, both temperature ends, both
@@ -271,11 +277,11 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``hd3_gain_over_csc``, below the CSC-only filter (dB)
      - at least 6
-     - 27.5
+     - 27.0
      - not run
      - not run
-     - 21.5 (tt, 27 C)
-     - R1, extracted gm_cell, CSC-only twin on schematic
+     - 21.0 (tt, 27 C)
+     - R6, extracted gm_cell, CSC-only twin on schematic
    * - ``hd3_stretch`` (dBc)
      - at most -55 (stretch)
      - -80.9
@@ -418,7 +424,8 @@ section 3).
 ----------------
 
 The project's own rows hold the checks of the design review and the figures that the design
-notes rely on. They are given in the table below, all from R1.
+notes rely on. They are given in the table below, all from R1 except ``csc_only_cutoff``, which
+came with the three-segment twin in R6.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +445,13 @@ notes rely on. They are given in the table below, all from R1.
      - -77.5
      - 20.1 (slow, 105 C)
      - R1, extracted gm_cell
+   * - ``csc_only_cutoff``, CSC-only filter's cutoff against the filter's (%)
+     - -2 to 2
+     - 15.4
+     - not run
+     - not run
+     - -13.4 (tt), missed with the twin latched in the operating point, +0.25 on its working state
+     - R6, CSC-only twin on schematic (design notes, section 3)
    * - ``prestudy_vsc_a3_sign``, at -40 C and 105 C
      - at least 1
      - 1
@@ -799,7 +813,8 @@ Every one of the 200 samples holds the -46 dBc limit, the nearest by 14.9 dB.
 --------------
 
 The model of section 8 is judged against the transistor filter by the specification's
-``model_cutoff`` row and described by the project's model rows. Every model figure below is from
+``model_cutoff`` row. Its HD3 and supply rejection have no limit and are taken outside CI by
+``make model-figures`` (railquietfilter design notes, section 6). Every model figure below is from
 R2, and every transistor figure from R1. The model bench of R2 runs its own transistor decks of
 the filter beside the model, and they gave the same cutoffs, HD3 and supply rejection as R1 to the
 printed digits.
@@ -861,8 +876,7 @@ bench's own transistor decks by up to 2.10 % (tt_sample_3, high range), for the 
 the supply rejection below.
 
 The HD3 at 1 Vpp differential output, 10 kHz, low range, is given in the table below for the
-model (row ``model_hd3``) and for the transistors (row ``hd3``), with the difference (row
-``model_hd3_difference``). The model is driven with 0.51 V peak of differential input, and its
+model and for the transistors (row ``hd3``), with the difference. The model is driven with 0.51 V peak of differential input, and its
 output came out at 1.014 to 1.016 Vpp.
 
 .. list-table::
@@ -891,9 +905,8 @@ directions, because a single sweep from -1.2 V found a second state of the cell 
 source collapsed at slow and fast (railquietfilter design notes, section 7).
 
 The supply rejection at 1 MHz of the first five mismatch samples at tt is given in the table below,
-for the model (rows ``model_supply_rejection_low`` and ``model_supply_rejection_high``) and for the
-transistors (rows ``supply_rejection`` of R1 and ``model_bench_supply_rejection_low`` and
-``model_bench_supply_rejection_high`` of R2, which agree).
+for the model and for the transistors (row ``supply_rejection`` of R1 and the model bench's own
+transistor decks in R2, which agree).
 
 .. list-table::
    :header-rows: 1
@@ -1175,8 +1188,9 @@ fast over 10 samples (R1, section 4.4).
 model/railquietfilter.sv is a real-number SystemVerilog model of the filter for system
 simulation. It holds no values of its own and includes railquietfilter_params.svh, which the model
 bench writes at each corner into its run folder. ``signoff sim signoff/railquietfilter.toml model``
-writes the files below, and a full ``signoff run`` writes the same files under
-build/signoff/railquietfilter/spec/model/.
+writes the files below at tt, slow and fast, a full ``signoff run`` writes the same files under
+build/signoff/railquietfilter/spec/model/, and ``make model-figures`` writes them for the
+mismatch samples as well.
 
 .. list-table::
    :header-rows: 1
@@ -1194,9 +1208,9 @@ build/signoff/railquietfilter/spec/model/.
      - parameters fitted at slow
    * - build/signoff/railquietfilter.sim.model/spec/model/fast/railquietfilter_params.svh
      - parameters fitted at fast
-   * - build/signoff/railquietfilter.sim.model/spec/model/tt_sample_1/railquietfilter_params.svh,
+   * - build/model_figures/samples/spec/model_figures/tt_sample_1/railquietfilter_params.svh,
        up to tt_sample_5
-     - parameters fitted at tt with mismatch samples 1 to 5
+     - parameters fitted at tt with mismatch samples 1 to 5, from ``make model-figures``
 
 The run folder of the wanted corner goes on the include path, and the model is compiled with
 Icarus Verilog in SystemVerilog mode, for example:
@@ -1347,7 +1361,8 @@ transistors.
 
 R1 ran on the circuits that this datasheet describes, and its lock check passed. It ends in
 SIGNOFF OPEN, because every row that it misses is on the pending list. R2 is a ``signoff sim`` of
-the model bench alone and is not a sign-off, and R3 ends in SIGNOFF PASS. Each planted fault is
+the model bench alone and is not a sign-off, and R3 ends in SIGNOFF PASS. R6 is a ``signoff sim``
+of the hd3_csc bench alone, on the CSC-only twin with three R_c segments, and is not a sign-off. Each planted fault is
 applied to a copy of the project, and each was caught as the table below gives.
 
 .. list-table::
@@ -1398,7 +1413,11 @@ The parts below were not run or are not built.
 The hd3_csc, cmfb, vds_loop, startup and cell benches reach some of their operating points
 through ngspice's transient fallback, and so does one hd3 run (slow, mismatch sample 10), whose
 1.014 Vpp output and -80.7 dBc HD2 show the working state. The operating-point rows of the small-signal benches hold
-every common mode and control voltage in range, so a latched state would fail them.
+every common mode and control voltage in range, so a latched state would fail them. In the
+hd3_csc bench the fallback leaves the CSC-only twin in its latched state, which the transient
+leaves within about 60 us, so R6's HD3 figures hold. Its ac analysis around that state reads the
+twin's cutoff 15.4% high, so ``csc_only_cutoff`` is judged on the working state only once the bench
+has nodesets of the twin (railquietfilter design notes, section 3).
 
 The pending list, signoff/pending, stands as in the table below.
 

@@ -264,6 +264,30 @@ HD3 over mismatch and at 2 Vpp
    references move Vds_c in every cell alike. R_c went to three segments (Vds_c near 0.26 V) and
    both banks were scaled with G. Section 7 gives the study and the figures.
 
+CSC-only twin on four R_c segments
+   When gm_cell's R_c went to three segments, the CSC-only twin of the hd3_csc bench kept four, so
+   hd3_gain_over_csc compared the filter at Vds_c near 0.26 V with a twin near 0.35 V and read
+   27.5 dB. The twin now carries the cell's three segments, and ``make netlists`` stops when the
+   twin's CSC booster source line (IREFC copy, R_c, diode and sinks) differs from the cell's. The
+   hd3_csc bench runs an ac analysis of both filters, and the project row csc_only_cutoff holds
+   the twin's cutoff within 2% of the filter's, which is the check of equal G. A CSC width of
+   25.6u gives 49.892 kHz against the filter's 49.768 kHz (+0.25%), the twin then reads -53.81
+   dBc, and the improvement is 27.04 dB at typical (``signoff sim signoff/railquietfilter.toml
+   hd3_csc --corner tt``, extracted gm_cell, twin on schematic, with nodesets of both filters'
+   working states, kept out of the project). The bench's transient was cut from 800 to 500 us,
+   which is 100 us of settling and the four periods that the post takes, and the improvement
+   read 27.036 dB both ways in that run.
+
+Twin latched in the hd3_csc operating point
+   Without nodesets of its own, the twin's operating point comes from ngspice's transient
+   fallback and lies in the latched common-mode state, with X at 1.60 V, Y at 0.73 V and its Y
+   CMFB output at 7 mV. The ac analysis around that point put the twin's cutoff 15.4% above the
+   filter's at 25.6u and 54% below it at 22.2u. The transient leaves the latched state within
+   60 us (at 300 us X and Y sit on VCM within 0.4 mV), so the HD3 figures did not move (27.04 dB
+   with and without the nodesets). The filter's own cutoff read 49.889 kHz from the fallback
+   point and 49.768 kHz with nodesets, which is the ac bench's figure. The hd3_csc bench needs
+   nodesets of the twin's working state for csc_only_cutoff to be judged on the working state.
+
 Bank fault after the bank scaling
    The planted bank-wiring patch carried the old bank sizes as context, so after the scaling it
    no longer applied and signoff reported the fault as an error rather than a catch. The patch was
@@ -597,37 +621,101 @@ at the same corner. The fits are listed in the table below.
    * - buffer gain, level shift and supply gain
      - the two source followers with their sampling loads
 
-The figures of the fitted model are given in the table below, from ``signoff sim
-signoff/railquietfilter.toml model`` of the committed sources (run R2 of the README), with the
-transistor figures of the same runs (extracted gm_cell).
+In CI the model bench runs at tt, slow and fast for the model_cutoff row alone, and it fits the
+model and compares the cutoffs of both ranges with the transistor filter's. The model's HD3 and
+supply rejection have no limit, and they cost a transistor transient at each corner and five more
+fits with mismatch, so ``make model-figures`` takes them outside CI. It runs the model_figures
+bench (benches/model.py figures, which adds the transistor filter's hd3 and supply decks) through
+``signoff sim`` at the three corners and over five mismatch samples at tt, and writes the tables
+between the markers below, failed runs included.
 
-.. list-table::
+.. model figures begin
+
+The tables below hold the figures of run R2 of the README, made when the model bench still took them
+in CI, with the extracted gm_cell. ``make model-figures`` has not run since, and its tables will
+replace these. The first gives the cutoffs and HD3 at 1 Vpp, 10 kHz, low range, and the second the
+supply rejection at 1 MHz of each sample.
+
+.. list-table:: Model against the transistors at each corner
    :header-rows: 1
 
    * - Figure
-     - Corner
-     - Model
-     - Transistors
-   * - cutoff, low range
-     - tt, slow, fast
-     - 49.87, 60.02, 41.16 kHz
-     - 49.79, 59.87, 41.05 kHz
-   * - cutoff, high range
-     - tt, slow, fast
-     - 199.21, 237.93, 165.19 kHz
-     - 199.01, 238.73, 164.58 kHz
-   * - HD3, 1 Vpp, 10 kHz, low range
-     - tt, slow, fast
-     - -69.85, -63.71, -70.93 dBc
-     - -70.03, -64.26, -70.22 dBc
-   * - supply rejection at 1 MHz, low range
-     - tt, 5 samples
-     - 65.9 to 79.4 dB
-     - 68.5 to 74.3 dB
-   * - supply rejection at 1 MHz, high range
-     - tt, 5 samples
-     - 50.4 to 59.6 dB
-     - 52.1 to 61.2 dB
+     - tt
+     - slow
+     - fast
+   * - cutoff, low range, model (kHz)
+     - 49.86
+     - 59.66
+     - 41.23
+   * - cutoff, low range, transistors (kHz)
+     - 49.77
+     - 59.74
+     - 41.11
+   * - cutoff, high range, model (kHz)
+     - 199.43
+     - 237.58
+     - 165.72
+   * - cutoff, high range, transistors (kHz)
+     - 199.16
+     - 238.51
+     - 165.01
+   * - cutoff error, worse range (%)
+     - 0.18
+     - 0.39
+     - 0.43
+   * - HD3, model (dBc)
+     - -81.69
+     - -75.75
+     - -81.47
+   * - HD3, transistors (dBc)
+     - -80.85
+     - -75.08
+     - -80.72
+   * - HD3, model less transistors (dB)
+     - -0.84
+     - -0.67
+     - -0.75
+
+.. list-table:: Supply rejection at 1 MHz, tt, mismatch samples
+   :header-rows: 1
+
+   * - Sample
+     - Model, low range (dB)
+     - Transistors, low range (dB)
+     - Model, high range (dB)
+     - Transistors, high range (dB)
+   * - 1
+     - 67.5
+     - 64.6
+     - 52.7
+     - 49.7
+   * - 2
+     - 76.0
+     - 63.6
+     - 57.2
+     - 48.0
+   * - 3
+     - 71.6
+     - 62.1
+     - 56.1
+     - 47.7
+   * - 4
+     - 72.5
+     - 70.1
+     - 55.7
+     - 53.8
+   * - 5
+     - 77.6
+     - 63.6
+     - 64.7
+     - 56.0
+   * - worst
+     - 67.5
+     - 62.1
+     - 52.7
+     - 47.7
+
+.. model figures end
 
 The mismatch of a sample is drawn anew in every deck, so the block runs and the whole filter of
 one sample hold different draws. The model's supply rejection therefore agrees with the
@@ -640,7 +728,7 @@ Cells without their lag
    raises the loop's Q and with it the -3 dB point, more so as the cutoff rises. Each cell of
    the model now has a first-order lag fitted from the cell's own ac run. GQ's lag appears in
    the X admittance as a capacitance of -G times the lag, so that amount is added back to C1.
-   The worst cutoff error over the three corners fell to 0.31%, and is 0.37% in R2.
+   The worst cutoff error over the three corners fell to 0.31%, and is 0.43% in R2.
 
 Cubic too short for large swings
    The first fit was a cubic over +-0.5 V, the input cell's swing at 1 Vpp output. It matched
@@ -650,7 +738,7 @@ Cubic too short for large swings
    slow and fast, because a least-squares fit of the current gives the small inputs little
    weight. The fit now takes the ratio of current to input, G (1 + a2 x + a3 x^2 + a5 x^4 +
    a7 x^6), over +-1.2 V, which holds every swing to the same relative error. HD3 at 1 Vpp is
-   within 0.71 dB at every corner (R2), and the long records compare the larger
+   within 0.84 dB at every corner (R2), and the long records compare the larger
    swings with the transistors (railquietfilter linearity records, section 2).
 
 Tone grid missing the crossing
@@ -893,8 +981,9 @@ with four R_c segments in the second column.
 The G error of the drawn cell is -0.33% at worst, the cell's HD3 row (cell_hd3) is met with
 -69.0 dBc at slow, -40 C, input common mode +0.1 V, the S headroom keeps 0.21 V there against
 the 0.15 V of its row, and the noise at slow, 105 C rose from 120.1 to 125.6 uVrms (full run of
-``.ci/run``, schematic for the noise). The CSC-only twin of the hd3_csc bench keeps its own four
-segments, and the improvement over it is 27.5 dB. Two side effects were found in the same run.
+``.ci/run``, schematic for the noise). The CSC-only twin of the hd3_csc bench kept its own four
+segments in that run, and the improvement over it read 27.5 dB (27.0 dB over a twin on three
+segments, section 3). Two side effects were found in the same run.
 One mismatch sample of the hd3 bench (slow, sample 10) reaches its operating point through
 ngspice's transient fallback, and its 1.014 Vpp output with -80.7 dBc of HD2 shows the working
 state. The model's HD3 first read 6.4 dB above the transistors at slow and 3.1 dB at fast. The

@@ -30,16 +30,18 @@ outside CI with the commands in the table below.
    * - ``make spectrum``
      - two-tone spectrum of the model at tt with one transistor point, written into section 3
 
-Both read the fitted runs that ``signoff sim signoff/railquietfilter.toml model`` leaves in
-build/signoff/railquietfilter.sim.model/spec/model/ (tt, slow, fast and tt_sample_1 to
-tt_sample_5), so the model bench must have run first. The corners are those of the model bench:
-tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs),
-and the mismatch samples are drawn at tt. Each command copies the files it uses into its own
+Both read the fitted runs that ``make model-figures`` leaves in build/model_figures/ (tt, slow and
+fast under corners/spec/model_figures/, tt_sample_1 to tt_sample_5 under
+samples/spec/model_figures/), so that command must have run first. The records below were made from
+the fitted runs of ``signoff sim signoff/railquietfilter.toml model``, which held the same fit
+before the model's HD3 and supply rejection moved out of CI. The corners are those of the model
+bench: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives
+bcs), and the mismatch samples are drawn at tt. Each command copies the files it uses into its own
 working folder (build/linearity/ or build/spectrum/), compiles the model there with Icarus Verilog
 and runs three vvp or ngspice jobs at a time, each on one thread. benches/records.py stops with a
 message and a non-zero exit when a fitted file or a tool is missing, when a run fails or when a
-table cannot be read, and this document is then left unchanged. Each command rewrites only the
-part of its section between the marker comments.
+table cannot be read, and this document is then left unchanged. Each command rewrites only the part
+of its section between the marker comments.
 
 2. Harmonic distortion
 ======================

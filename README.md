@@ -43,7 +43,9 @@ The blocks are listed in the table below, one file each in cells/.
 The gm_cell core is drawn by layout/gm_cell.tcl (`make layout`), and doc/gm_cell_layout.png
 shows it. `make netlists` generates three netlists from the cells: cells/filter_core_csc.spice
 (every gm_cell replaced by gm_cell_csc), benches/gm_cell_loops.spice (the gm_cell core with open
-booster loops) and benches/filter_schematic.spice (the filter on schematic cells). `make nodesets`
+booster loops) and benches/filter_schematic.spice (the filter on schematic cells), and it stops
+when the CSC booster source line of gm_cell_csc (IREFC copy, R_c, diode and sinks) differs from
+that of gm_cell, so that the twin keeps the cell's Vds_c. `make nodesets`
 generates the nodesets of the filter benches from their operating points at typical and slow.
 
 ![gm_cell layout](doc/gm_cell_layout.png)
@@ -53,7 +55,9 @@ generates the nodesets of the filter benches from their operating points at typi
 Every transistor figure below is from one full `signoff run signoff/railquietfilter.toml` of the
 committed circuits, as `.ci/run` ran it on a clean clone (run R1), at the corners that each row
 names, and the worst corner is given. The model's figures are from `signoff sim signoff/railquietfilter.toml model` of the same
-sources (run R2), which runs the same model bench as R1 and gave the same figures. The corners run as typical (tt, 3.3 V,
+sources (run R2), which runs the same model bench as R1 and gave the same figures. The hd3_csc
+figures are from `signoff sim signoff/railquietfilter.toml hd3_csc --corner tt` (run R6), made
+after the CSC-only twin went to the cell's three R_c segments. The corners run as typical (tt, 3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and rows
 with both temperature ends take each corner at -40 C and 105 C as well. The filter runs with the
 extracted gm_cell (C-only, from layout/gm_cell.tcl) and every other block on its schematic, except
@@ -64,7 +68,7 @@ the table below.
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | hd3, 1 Vpp, 10 kHz, low range | at most -46 dBc | -75.1 dBc | R1, extracted cell, slow (tt -80.9, fast -80.7) | met |
-| hd3_gain_over_csc | at least 6 dB | 27.5 dB | R1, extracted cell, tt | met |
+| hd3_gain_over_csc | at least 6 dB | 27.0 dB | R6 (`signoff sim` of hd3_csc), extracted cell, twin on three R_c segments, tt (R1 read 27.5 dB on the four-segment twin) | met |
 | hd3_stretch | at most -55 dBc | -75.1 dBc | R1, extracted cell, slow | met |
 | supply_rejection, worst of 20 samples | at least 40 dB | 45.8 dB | R1, extracted cell, tt, high range | met |
 | supply_rejection_stretch | at least 50 dB | 45.8 dB | R1, extracted cell, tt, high range | missed (stretch) |
@@ -81,13 +85,15 @@ the table below.
 | function, 10 kHz gain after start-up | -1.5 to 0.5 dB | -0.053 to -0.016 dB | R1, extracted cell, slow to fast | met |
 | model_cutoff, both ranges | at most 5 % | 0.43 % (tt 0.18, slow 0.39, fast 0.43) | R2, model against the extracted-cell filter | met |
 
-The project's own rows in signoff/railquietfilter.toml hold the design review's checks and the
-model's other figures; their worst figures are in the table below.
+The project's own rows in signoff/railquietfilter.toml hold the design review's checks, and
+their worst figures are in the table below. The model's HD3 and supply rejection have no limit and
+are taken outside CI by `make model-figures` (design notes, section 6).
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | passband_peaking, both ranges, both temperature ends | at most 0.1 dB | 0.032 dB | R1, extracted cell, fast at -40 C, low range (high range 0.008 dB) | met |
 | hd3_temperature_ends | at most -46 dBc | -66.1 dBc | R1, extracted cell, slow at 105 C | met |
+| csc_only_cutoff, CSC-only filter's cutoff against the filter's | -2 to 2 % | 15.4 % with the twin latched in the operating point, +0.25 % on its working state | R6, twin on schematic, tt (design notes, section 3) | missed until the bench has nodesets of the twin |
 | hd3_mismatch, 10 samples at each corner | at most -46 dBc | -62.3 dBc | R1, extracted cell, slow, sample 10 (tt -68.9, fast -69.7) | met |
 | cell_a3_mean and cell_a3_sigma, 10 samples | no limit | -0.0016 and 0.0014 /V² (nominal -0.00104) | R1, extracted cell, tt | measured |
 | hd3_2vpp, 2 Vpp | at most -50 dBc | -57.3 dBc | R1, extracted cell, slow (tt -62.9, fast -64.1) | met |
@@ -112,10 +118,6 @@ model's other figures; their worst figures are in the table below.
 | op rows, CMFB control voltages | 0.6 to 1.6 V | 1.03 to 1.23 V | R1, extracted cell, every corner | met |
 | op rows, Vds_v of the replica and the cell | 250 to 420 mV | 287 to 337 mV | R1, fast to slow | met |
 | noise shares, slow at 105 C | no limit | VSC 52.0 %, boosters 14.3 %, booster loads 12.7 % | R1, schematic | measured |
-| model_hd3, 1 Vpp, 10 kHz, low range | no limit | -75.8 dBc (slow; tt -81.7, fast -81.5) | R2, model | measured |
-| model_hd3_difference, model less transistors | no limit | -0.84 to -0.67 dB (tt to slow) | R2, model and extracted-cell filter | measured |
-| model_supply_rejection, 5 samples | no limit | 67.5 dB low range, 52.7 dB high range, worst of 5 | R2, model, tt | measured |
-| model_bench_supply_rejection, same 5 samples | no limit | 62.1 dB low range, 47.7 dB high range, worst of 5 | R2, extracted-cell filter, tt | measured |
 
 The drawn gm_cell has its own configuration, signoff/gm_cell.toml, of kind analog: zero DRC
 errors in the kit's deck, an LVS match, 16,427 um² of area, 1,220 fF of extracted wiring, and
@@ -147,13 +149,21 @@ The two commands are given in the table below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the main benches (ac, hd3, power, startup, cmfb, model) at typical through `signoff sim` and prints their figures |
+| `make sim` | draws gm_cell, generates the netlists and runs the main benches (ac, hd3, power, startup, cmfb, model) at typical through `signoff sim`, each into its own folder build/sim/BENCH, and prints their figures and missed rows |
 | `make test` | runs the unit tests of the measurement code, draws gm_cell and checks its LU.b and wide-metal spacing, then runs `signoff run` on each configuration in signoff/ |
 
+`make sim` runs every main bench even when a row misses (output_offset_mismatch, for one), lists
+the missed rows at the end and fails only when a bench could not run. It takes its cores from
+make's `-j` (two when none is given), so `make -j 2 sim` runs two simulations at a time, and the
+mismatch samples that the rows name make it a run of several minutes.
 `make prestudy` runs the pre-study at typical and at both temperature ends of slow and fast, and
 `make crossings` runs each block's shortest bench at the crossing conditions, outside CI.
-`make linearity` and `make spectrum` run the long distortion records through the fitted model, each
-with transistor checks, and write them into doc/linearity.rst, also outside CI. `make mismatch`
+`make model-figures` runs the model bench with the transistor filter's hd3 and supply decks at
+tt, slow and fast and over five mismatch samples at tt, and writes the model's HD3 and supply
+rejection beside the transistors' into doc/design_notes.rst (section 6), outside CI.
+`make linearity` and `make spectrum` run the long distortion records through the model fitted by
+`make model-figures`, each with transistor checks, and write them into doc/linearity.rst, also
+outside CI. `make mismatch`
 runs the hd3 bench over 100 fixed-seed mismatch samples at slow and at fast and writes the
 distribution into doc/design_notes.rst, and `make mismatch-groups` repeats the study of which
 device group's mismatch moves HD3 (design notes, section 7), both outside CI. `make plots`
