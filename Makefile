@@ -63,7 +63,7 @@ sim: netlists layout
 	    fi; \
 	done; \
 	echo "$(RULE)"; \
-	grep -h '^row .*, missed' $(MAIN_BENCHES:%=build/sim/%.log) | sed 's/^/missed: /'; \
+	echo "missed rows:"; grep -h '^row .*, missed' $(MAIN_BENCHES:%=build/sim/%.log) || echo "none"; \
 	if [ -n "$$crashed" ]; then echo "could not run:$$crashed"; exit 1; fi; \
 	echo "every main bench ran"
 
