@@ -55,9 +55,11 @@ def run_all(cores):
     environment = dict(os.environ, MODEL_WORKERS="1")
     start = time.monotonic()
     simulate(ROOT, BENCH, ",".join(CORNERS), 0, {}, [], OUT / "corners", cores, environment)
-    corners = {corner: read_run(OUT / "corners", corner, [name for _, name in CORNER_FIGURES]) for corner in CORNERS}
+    names = [name for _, name in CORNER_FIGURES]
+    corners = {corner: read_run(OUT / "corners", corner, names) for corner in CORNERS}
     simulate(ROOT, BENCH, SAMPLE_CORNER, SAMPLES, {}, [], OUT / "samples", cores, environment)
-    samples = {number: read_run(OUT / "samples", f"{SAMPLE_CORNER}_sample_{number}", [name for _, name in SAMPLE_FIGURES])
+    names = [name for _, name in SAMPLE_FIGURES]
+    samples = {number: read_run(OUT / "samples", f"{SAMPLE_CORNER}_sample_{number}", names)
                for number in range(1, SAMPLES + 1)}
     return corners, samples, time.monotonic() - start
 
@@ -76,12 +78,13 @@ def failures_text(results, label):
 def notes_text(corners, samples, seconds, cores):
     lines = [[words] + [f"{figures[name]:.2f}" if figures else "failed" for figures, _ in corners.values()]
              for words, name in CORNER_FIGURES]
+    corner_words = f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]}"
     text = [paragraph(f"``make model-figures`` ran the model_figures bench (benches/model.py with the transistor "
-                      f"filter's hd3 and supply decks) through ``signoff sim`` at {', '.join(CORNERS)} and over "
-                      f"samples 1 to {SAMPLES} at {SAMPLE_CORNER}, with the extracted gm_cell ({seconds / 60:.0f} "
-                      f"minutes on {cores} cores). The model is fitted anew in every run. The first table gives the "
-                      f"cutoffs and HD3 at 1 Vpp, 10 kHz, low range, and the second the supply rejection at 1 MHz "
-                      f"of each sample. Every run is listed, failures too."), ""]
+                      f"filter's hd3 and supply decks) through ``signoff sim`` at {corner_words}, and over samples "
+                      f"1 to {SAMPLES} at {SAMPLE_CORNER}, with the extracted gm_cell ({seconds / 60:.0f} minutes "
+                      f"on {cores} cores). The model is fitted anew in every run. The first table gives the cutoffs "
+                      f"and HD3 at 1 Vpp, 10 kHz, low range, and the second the supply rejection at 1 MHz of each "
+                      f"sample. Every run is listed, failures too."), ""]
     text += list_table("Model against the transistors at each corner", ["Figure", *CORNERS], lines)
     text += failures_text(corners, str)
 

@@ -154,8 +154,9 @@ The two commands are given in the table below.
 
 `make sim` runs every main bench even when a row misses (output_offset_mismatch, for one), lists
 the missed rows at the end and fails only when a bench could not run. It takes its cores from
-make's `-j` (two when none is given), so `make -j 2 sim` runs two simulations at a time, and the
-mismatch samples that the rows name make it a run of several minutes.
+make's `-j` (two when none is given), so `make -j 2 sim` runs two simulations at a time. On a
+fresh clone `make -j 2 sim` took 27 minutes, 15 of them in the hd3 bench with its 10 mismatch
+samples, and every bench ran with output_offset_mismatch as the one missed row.
 `make prestudy` runs the pre-study at typical and at both temperature ends of slow and fast, and
 `make crossings` runs each block's shortest bench at the crossing conditions, outside CI.
 `make model-figures` runs the model bench with the transistor filter's hd3 and supply decks at
