@@ -809,8 +809,8 @@ dBc.
 
 Every one of the 200 samples holds the -46 dBc limit, the nearest by 14.9 dB.
 
-4.5 Model rows
---------------
+4.5 Model against the transistors
+---------------------------------
 
 The model of section 8 is judged against the transistor filter by the specification's
 ``model_cutoff`` row. Its HD3 and supply rejection have no limit and are taken outside CI by
