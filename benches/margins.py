@@ -18,7 +18,8 @@ from measure import MeasureError  # noqa: E402
 from measure.margins import region_margins, worst_devices  # noqa: E402
 from measure.spectrum import fundamental  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from mismatch import list_table, paragraph, project_copy, simulate, write_section  # noqa: E402
+from measure.notes import list_table, paragraph, simulate, write_section  # noqa: E402
+from mismatch import project_copy  # noqa: E402
 
 OUT = ROOT / "build" / "margins"
 NOTES = ROOT / "doc" / "design_notes.rst"
