@@ -309,7 +309,7 @@ def filter_hd3():
     name = "filter_hd3_r0"
     run(name, filter_deck("model bench, filter hd3, low range", "hd3.sp", 0, {"hd3_out.txt": f"{name}.txt"}))
     data = read_table(os.path.join(DIRECTORY, f"{name}.txt"), 2)
-    return hd3_dbc(data[:, 0], data[:, 1], HD3_TONE, 4)
+    return hd3_dbc(data[:, 0], data[:, 1], HD3_TONE, 2)
 
 
 def filter_supply(range_value):
