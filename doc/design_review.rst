@@ -15,6 +15,8 @@ severity, the fix that the design carries and the test or run that covers it. Fi
 come from the first round, and D1 from a second reading of the operating point. Their figures are
 estimates worked from the plan, not simulation results. Findings T1 to T10 come from a review of
 the filter at typical, of its first corner runs and of the model's fit, and their figures are simulation results.
+Findings R16 to R19 come from a review of the measured design at dbbc16e, and U1 to U4 were met
+while mending them. Their figures are simulation results too.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +177,70 @@ the filter at typical, of its first corner runs and of the model's fit, and thei
      - Both banks resized on the node fits, C1/C2 near 0.48 in the high range. Below 0.03 dB of
        peaking in both ranges at every corner.
      - passband_peaking row at both temperature ends of every corner, model_cutoff row
+   * - R16
+     - high
+     - 2 Vpp gave -39.2 dBc at slow, 105 C (3 Vpp -24.5 dBc) against -57.3 dBc at slow, -40 C. VCM,
+       with X and Y, fell to 0.918 V there, because its diode ran far above its temperature-
+       independent density (AVDD less VCM rose by 0.19 V from -40 to 105 C). The controlled sinks
+       and feedforward copies of GI left saturation at the troughs of Y by 59 and 43 mV. The 2 Vpp
+       row ran each corner at its own temperature only.
+     - Sink units at w 8u (Vdsat 0.12 V lower, flicker current unchanged). VCM diode at w 2u, l 4u
+       over 74 kOhm of rppd, so the drop rises by 0.09 V over temperature. 2 Vpp reads -56.9 dBc at
+       worst (fast, -40 C) and -58.2 dBc at slow, 105 C.
+     - hd3_2vpp and hd3_2vpp_temperature_ends rows, ``make margins`` (design notes section 7)
+   * - R17
+     - high
+     - The replica loop's margin at fast printed 427.5 degrees, a phase unwrapped past a turn by a
+       right-half-plane pole of the self-biased loop, and a wrapped 390 degrees would have passed
+       the row too. Its closed-loop step, once measured, overshot by 19 % at fast (49 degrees
+       equivalent), because VBTAIL moved VSBV in 0.1 us while VBLD, which cancels it at DC, took 0.7
+       us.
+     - Margins reduced into (-180, 180] degrees and taken at every 0 dB crossing. Closed-loop step
+       of the replica loop at every corner, overshoot converted to a margin. VBTAIL decoupled with
+       5.4 pF so it keeps pace with VBLD: 5.4 % overshoot and 64.1 degrees at fast, no right-half-
+       plane pole.
+     - vds_loop_pm and vds_loop_step_pm rows, unit tests of the reduction, the crossings and the
+       conversion
+   * - R18
+     - medium
+     - The CSC-only twin kept four R_c segments when the cell went to three, so hd3_gain_over_csc
+       compared filters at different Vds_c.
+     - The twin's CSC booster source line is checked against the cell's line by line in ``make
+       netlists``, and the twin's cutoff is printed beside the filter's as the check of equal G.
+     - hd3_gain_over_csc and csc_only_cutoff rows, csc-line check of ``make netlists``
+   * - R19
+     - high
+     - ``.ci/run`` took 204 to 337 CPU-minutes. Five benches and one mismatch sample reached their
+       operating point through ngspice's transient fallback, and the hd3 transient ran 800 us with
+       every node saved.
+     - Nodesets generated for the cell, cmfb, hd3_csc and vds_loop benches, the hd3 bench cut to 300
+       us with only its nodes saved, shorter startup and cmfb transients, the model's figures
+       without limits moved to ``make model-figures``. No limited row, corner, temperature end or
+       sample was dropped.
+     - CI's time and the table of minutes by bench (design notes section 8)
+   * - U1
+     - medium
+     - On a fresh clone ``make sim`` failed without the layout, and after it stopped at the first
+       bench with a missed pending row, so hd3, power, startup, cmfb and model never ran.
+     - ``make sim`` builds the layout and netlists, runs every main bench at typical into its own
+       folder and prints a miss instead of stopping.
+     - ``make sim`` on a fresh clone before each landing
+   * - U2
+     - high
+     - Twice the sink width doubled the gate load on each CMFB output and raised the sinks' gm by
+       1.4, and cmfb_pm fell to 54.7 degrees at fast, high range.
+     - CMFB diode and load units at the sink unit's W/L (w 4u, l 8u): 57.2 degrees at worst.
+     - cmfb_pm row, planted fault small_cmfb_compensation
+   * - U3
+     - medium
+     - Without nodesets the CSC-only twin's operating point was its latched common-mode state, and
+       the ac analysis around it read the twin's cutoff 15 % high.
+     - Nodesets of the hd3_csc bench taken from both filters' working state.
+     - csc_only_cutoff row
+   * - U4
+     - low
+     - The loop gain of the cell's CSC booster (vds_loop bench) grazes 0 dB twice at typical once
+       VBTAIL is decoupled, and the margin at the first crossing read 95 degrees against 66 at the
+       last.
+     - The margin is taken at every crossing and the worst is kept.
+     - vds_loop_pm row, unit test of a loop gain with three crossings
