@@ -167,7 +167,11 @@ rejection beside the transistors' into doc/design_notes.rst (section 6), outside
 outside CI. `make mismatch`
 runs the hd3 bench over 100 fixed-seed mismatch samples at slow and at fast and writes the
 distribution into doc/design_notes.rst, and `make mismatch-groups` repeats the study of which
-device group's mismatch moves HD3 (design notes, section 7), both outside CI. `make plots`
+device group's mismatch moves HD3 (design notes, section 7), both outside CI. `make margins`
+runs the hd3 bench at 2 and 3 Vpp at every corner and both temperature ends with every device's
+Vds less Vdsat saved, and writes the device groups nearest the edge of their region into the
+design notes (section 7). `make nodesets` and `make vds-loop-nodesets` regenerate the benches'
+nodesets after a circuit or layout change. `make plots`
 draws the datasheet's curves from the bench outputs of the last full run.
 .ci/run installs what CI needs and calls `make test`.
 
