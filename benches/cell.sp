@@ -42,15 +42,15 @@ ecell scell 0 xcell.xcore.s 0 1
 vhold sa scell 0
 
 * Newton alone does not find the operating point of the bias loops at every
-* corner, so the common sources are started near their working level.
-.nodeset v(xcell.xcore.s)={vdd - 0.3} v(xloadgq.xcore.s)={vdd - 0.3}
-.nodeset v(xloadgi.xcore.s)={vdd - 0.3} v(xloadgfb.xcore.s)={vdd - 0.3}
-.nodeset v(st)={vdd - 0.3} v(sa)={vdd - 0.3}
+* corner, so every node is started near its working level.
+.include $ROOT/benches/nodesets_cell.spice
 
 .control
 set num_threads=1
 * operating point: the middle point of a short sweep
 dc vdiff -0.01 0.0101 0.01
+set filetype=ascii
+write op_point.raw
 let vdsv = v(avdd)[1] - v(xcell.dvp)[1]
 let vdsc = v(xcell.xcore.s)[1] - v(xcell.dcp)[1]
 let s_headroom_v = v(avdd)[1] - v(xcell.xcore.s)[1]

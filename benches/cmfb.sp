@@ -10,8 +10,9 @@ vinp drivep VCM dc {incm}
 vinn driven VCM dc {incm}
 
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 cmxd cmxs cmyd cmys filter_core
-.nodeset v(xdut.xp)={vdd - 1.9} v(xdut.xn)={vdd - 1.9}
-.nodeset v(xdut.yp)={vdd - 1.9} v(xdut.yn)={vdd - 1.9}
+
+* every node started near the working operating point, as in the ac bench
+.include $ROOT/benches/nodesets_core.spice
 
 * Middlebrook's double injection at the sink gates, so the DC loop stays closed
 * and the amplifier keeps its real load: a series voltage, then a shunt current

@@ -21,10 +21,8 @@ rtinn tdriven TINN 1k
 
 * Both two-integrator loops are steered to their working operating point, as
 * in the hd3 bench.
-.nodeset v(xdut.xcore.xp)={vdd - 1.9} v(xdut.xcore.xn)={vdd - 1.9}
-.nodeset v(xdut.xcore.yp)={vdd - 1.9} v(xdut.xcore.yn)={vdd - 1.9}
-.nodeset v(xtwin.xp)={vdd - 1.9} v(xtwin.xn)={vdd - 1.9}
-.nodeset v(xtwin.yp)={vdd - 1.9} v(xtwin.yn)={vdd - 1.9}
+.include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_twin.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -35,6 +33,10 @@ vtinn tdriven TVCM dc {incm} sin({incm} -0.255 10k)
 
 .control
 set num_threads=1
+* operating point for make nodesets
+op
+set filetype=ascii
+write op_point.raw
 tran 0.1u 800u 0 0.1u
 let vout = v(outp) - v(outn)
 let tout = v(toutp) - v(toutn)

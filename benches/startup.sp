@@ -5,11 +5,8 @@
 .include $ROOT/benches/fixture.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
 
-* The two-integrator loop has a latched common-mode solution as well, so the
-* operating point is steered to the working one. The startup bench shows that
-* the circuit itself leaves both latched states.
-.nodeset v(xdut.xcore.xp)={vdd - 1.9} v(xdut.xcore.xn)={vdd - 1.9}
-.nodeset v(xdut.xcore.yp)={vdd - 1.9} v(xdut.xcore.yn)={vdd - 1.9}
+* The run starts at zero supply, where Newton converges without nodesets
+* and no latched state exists yet.
 
 * supply ramp 0 to vdd in 10 us
 vavdd avddset 0 pwl(0 0 10u {vdd})
@@ -20,12 +17,15 @@ vinp drivep VCM dc {incm} sin({incm} 0.05 10k 200u)
 vinn driven VCM dc {incm} sin({incm} -0.05 10k 200u)
 
 * wrong common-mode states forced until 30 us: X high with Y low, or the reverse
+* The forcing currents rise over the first microsecond, because at zero
+* supply they have nowhere to flow and the operating point at time zero
+* would fall back to ngspice's transient stepping.
 .param force_x = 0
 .param force_y = 0
-iforcexp 0 xdut.xcore.xp pwl(0 {force_x} 30u {force_x} 31u 0)
-iforcexn 0 xdut.xcore.xn pwl(0 {force_x} 30u {force_x} 31u 0)
-iforceyp 0 xdut.xcore.yp pwl(0 {force_y} 30u {force_y} 31u 0)
-iforceyn 0 xdut.xcore.yn pwl(0 {force_y} 30u {force_y} 31u 0)
+iforcexp 0 xdut.xcore.xp pwl(0 0 1u {force_x} 30u {force_x} 31u 0)
+iforcexn 0 xdut.xcore.xn pwl(0 0 1u {force_x} 30u {force_x} 31u 0)
+iforceyp 0 xdut.xcore.yp pwl(0 0 1u {force_y} 30u {force_y} 31u 0)
+iforceyn 0 xdut.xcore.yn pwl(0 0 1u {force_y} 30u {force_y} 31u 0)
 
 .control
 set num_threads=1
