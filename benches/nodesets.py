@@ -183,6 +183,15 @@ def empty(output):
         out.write("\n".join(banner(output)) + "\n")
 
 
+def level(points, node):
+    """A node's nodeset: below the supply or above ground, whichever moves less between the corners."""
+    levels = [voltages[node] for _, voltages in points]
+    drops = [supply - voltages[node] for supply, voltages in points]
+    if max(drops) - min(drops) < max(levels) - min(levels):
+        return f"{{vdd - {round(sum(drops) / len(drops), 4) + 0.0:.4f}}}"
+    return f"{round(sum(levels) / len(levels), 4) + 0.0:.4f}"
+
+
 def write(output, points, rename, banner_of=None):
     corners = " and ".join(f"{corner} ({temperature} C)" for corner, temperature in CORNERS.items())
     note = (f"Averaged from the operating points at {corners}. A node is written below the supply "
@@ -193,13 +202,7 @@ def write(output, points, rename, banner_of=None):
             continue
         if not all(node in voltages for _, voltages in points):
             continue
-        levels = [voltages[node] for _, voltages in points]
-        drops = [supply - voltages[node] for supply, voltages in points]
-        if max(drops) - min(drops) < max(levels) - min(levels):
-            value = f"{{vdd - {round(sum(drops) / len(drops), 4) + 0.0:.4f}}}"
-        else:
-            value = f"{round(sum(levels) / len(levels), 4) + 0.0:.4f}"
-        lines += [f".nodeset v({name})={value}" for name in rename(node)]
+        lines += [f".nodeset v({name})={level(points, node)}" for name in rename(node)]
     with open(output, "w") as out:
         out.write("\n".join(lines) + "\n")
     return sum(line.startswith(".nodeset") for line in lines)
