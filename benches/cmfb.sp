@@ -21,10 +21,10 @@ iinjx   0    cmxs dc 0 ac 0
 vbreaky cmys cmyd dc 0 ac 0
 iinjy   0    cmys dc 0 ac 0
 
-* common-mode step: 1 uA into each X node from 20 us
+* common-mode step: 1 uA into each X node from 5 us
 .param step_x = 0
-istepxp 0 xdut.xp pwl(0 0 20u 0 20.1u {step_x})
-istepxn 0 xdut.xn pwl(0 0 20u 0 20.1u {step_x})
+istepxp 0 xdut.xp pwl(0 0 5u 0 5.1u {step_x})
+istepxn 0 xdut.xn pwl(0 0 5u 0 5.1u {step_x})
 
 .control
 set num_threads=1
@@ -70,7 +70,7 @@ wrdata loop_y.txt loop_db loop_phase
 * common-mode step response of the closed loops
 alterparam step_x = 1u
 reset
-tran 20n 60u 0 20n
+tran 20n 25u 0 20n
 let xcm = (v(xdut.xp) + v(xdut.xn)) / 2
 let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
 wrdata cm_step.txt xcm ycm

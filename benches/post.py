@@ -78,15 +78,27 @@ def _settle(name, quiet_from, quiet_to):
     return settle_time(time[early], level[early], final, SETTLE_TOLERANCE) * 1e6
 
 
+# The final common mode is taken just past the rows' 100 us limit, so a
+# start-up slower than the limit still moves in that window and reads long.
+QUIET_FROM = 110e-6
+QUIET_TO = 130e-6
+TONE_START = 130e-6
+TONE_SETTLE = 50e-6
+
+
 def startup():
-    print(f"settle_us = {_settle('startup_cm.txt', 180e-6, 200e-6):.3f}")
+    print(f"settle_us = {_settle('startup_cm.txt', QUIET_FROM, QUIET_TO):.3f}")
+
+    # tone gain over the last period, once the filter has followed the tone's onset
     out = table("startup_out.txt")
     source = table("startup_in.txt")
-    late = out[:, 0] >= 290e-6
-    gain = fundamental(out[late, 0], out[late, 1], TONE, 2) / fundamental(source[late, 0], source[late, 1], TONE, 2)
+    if out[-1, 0] - 1 / TONE < TONE_START + TONE_SETTLE:
+        raise MeasureError(f"startup_out.txt ends at {out[-1, 0] * 1e6:.0f} us, before a settled tone period")
+    gain = fundamental(out[:, 0], out[:, 1], TONE, 1) / fundamental(source[:, 0], source[:, 1], TONE, 1)
     print(f"tone_gain_db = {20 * np.log10(gain):.3f}")
-    x_high = _settle("startup_x_high.txt", 180e-6, 200e-6)
-    y_high = _settle("startup_y_high.txt", 180e-6, 200e-6)
+
+    x_high = _settle("startup_x_high.txt", QUIET_FROM, QUIET_TO)
+    y_high = _settle("startup_y_high.txt", QUIET_FROM, QUIET_TO)
     print(f"settle_x_high_us = {x_high:.3f}")
     print(f"settle_y_high_us = {y_high:.3f}")
     print(f"settle_wrong_state_us = {worst([x_high, y_high], lowest=False):.3f}")
@@ -113,17 +125,26 @@ def loops(prefix, names):
     print(f"pm_deg = {worst(margins):.3f}")
 
 
+# common-mode step of benches/cmfb.sp, from its Newton operating point
+STEP_AT = 5e-6
+STEP_BEFORE = 2e-6
+# twice the row's 10 us limit, so an unsettled step fails its row
+STEP_WINDOW = 20e-6
+
+
 def cmfb():
-    # loop gains, then a 1 uA common-mode current step into X at 20 us
+    # loop gains, then a 1 uA common-mode current step into X
     loops("loop", ["x", "y"])
     step = table("cm_step.txt", 4)
     time = step[:, 0]
-    after = time >= 20e-6
+    if time[-1] < STEP_AT + STEP_WINDOW - 1e-9:
+        raise MeasureError(f"cm_step.txt ends at {time[-1] * 1e6:.1f} us, before the step's window")
+    after = time >= STEP_AT
     settles = []
     undershoots = []
     for column, name in ((1, "x"), (3, "y")):
         level = step[:, column]
-        before = float(np.mean(level[(time > 15e-6) & (time < 20e-6)]))
+        before = float(np.mean(level[(time > STEP_AT - STEP_BEFORE) & (time < STEP_AT)]))
         deviation = level[after] - before
         peak = deviation[np.argmax(np.abs(deviation))]
         if abs(peak) < 1e-7:
@@ -132,10 +153,10 @@ def cmfb():
         print(f"cm_step_{name}_peak_mv = {peak * 1e3:.4f}")
         print(f"cm_step_{name}_undershoot_pct = {100 * reverse / abs(peak):.3f}")
         try:
-            settled = settle_time(time[after], deviation, 0.0, 0.05 * abs(peak), 20e-6)
+            settled = settle_time(time[after], deviation, 0.0, 0.05 * abs(peak), STEP_AT)
         except MeasureError:
             # an unsettled loop reads as settling over the whole window, which fails its row
-            settled = time[-1] - 20e-6
+            settled = time[-1] - STEP_AT
             print(f"# cm step at {name}: not settled by the end of the run")
         print(f"cm_step_{name}_settle_us = {settled * 1e6:.3f}")
         settles.append(settled * 1e6)

@@ -12,9 +12,9 @@ xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
 vavdd avddset 0 pwl(0 0 10u {vdd})
 ravdd avddset AVDD 0.5
 
-* tone from 200 us, 0.2 Vpp differential
-vinp drivep VCM dc {incm} sin({incm} 0.05 10k 200u)
-vinn driven VCM dc {incm} sin({incm} -0.05 10k 200u)
+* tone from 130 us, 0.2 Vpp differential
+vinp drivep VCM dc {incm} sin({incm} 0.05 10k 130u)
+vinn driven VCM dc {incm} sin({incm} -0.05 10k 130u)
 
 * wrong common-mode states forced until 30 us: X high with Y low, or the reverse
 * The forcing currents rise over the first microsecond, because at zero
@@ -29,7 +29,7 @@ iforceyn 0 xdut.xcore.yn pwl(0 0 1u {force_y} 30u {force_y} 31u 0)
 
 .control
 set num_threads=1
-tran 0.1u 500u 0 0.2u
+tran 0.1u 280u 0 0.2u
 let vcm_out = (v(outp) + v(outn)) / 2
 let vout = v(outp) - v(outn)
 let vin = v(drivep) - v(driven)
@@ -40,14 +40,14 @@ wrdata startup_in.txt vin
 alterparam force_x = 20u
 alterparam force_y = -20u
 reset
-tran 0.1u 200u 0 0.2u
+tran 0.1u 130u 0 0.2u
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata startup_x_high.txt vcm_out
 
 alterparam force_x = -20u
 alterparam force_y = 20u
 reset
-tran 0.1u 200u 0 0.2u
+tran 0.1u 130u 0 0.2u
 let vcm_out = (v(outp) + v(outn)) / 2
 wrdata startup_y_high.txt vcm_out
 .endc

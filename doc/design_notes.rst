@@ -177,8 +177,8 @@ Latched common mode and the operating point
    written below the supply), one file for the drawn filter and one for the schematic filter of
    the noise bench. Newton then converges directly at every corner and both temperature ends in
    the ac and noise benches, which was checked in their run logs. The hd3_csc, cmfb, vds_loop,
-   startup and cell benches, whose hierarchy differs, still reach some operating points by the
-   transient fallback. The small-signal benches print their operating point (the common mode of
+   startup and cell benches, whose hierarchy differs, were left out at first and reached some
+   operating points by the transient fallback. The small-signal benches print their operating point (the common mode of
    X and Y less VCM, the CMFB control voltages, the replica's Vds_v), and project rows hold those
    figures in range at every corner, so a latched state fails its rows. The startup bench starts
    from both wrong states and leaves them.
@@ -338,7 +338,7 @@ Stale twin sizes in the cell bench
 Planted CMFB fault read as a crash
    With the compensation capacitor cut tenfold (6u square) the common-mode step never settled and
    one loop gain stayed below 0 dB, so the cmfb post exited with an error and signoff counted no
-   catch. The post now reports an unsettled step as settling over the whole 40 us window, which
+   catch. The post now reports an unsettled step as settling over the whole 20 us window, which
    fails its row, and the planted fault draws the capacitor at a quarter of its area (30u
    square), which leaves 40 to 50 degrees at every corner against 55, so cmfb_pm catches it.
 
@@ -357,6 +357,38 @@ Supply rejection
    it: moving their bottom plates to AVDD left the figure unchanged to five digits. A smaller
    conversion needs better matched cells, the same area that the offset row asks for, so the
    stretch row is left missed.
+
+Operating points by transient stepping
+   The cell, cmfb, startup and hd3_csc benches reached their operating points through ngspice's
+   transient fallback, which took 1 to 2 minutes of each run at typical, and the fallback
+   stops short of DC. In the cmfb bench X sat 8.5 mV off VCM (0.42 mV by Newton) and the first
+   15 us of the step run went into settling. The CSC-only twin came out with X 166 mV above and Y
+   458 mV below its VCM and the Y CMFB output at 34 mV, a state that it left within 50 us of
+   transient. ``make nodesets`` now writes nodesets for each of these benches from the bench's
+   own operating point at typical and slow: the filter's under the core's names for the cmfb
+   bench, the cell bench's, and the twin's, which is seeded with the filter's levels because
+   Newton does not find it from nothing. A bench whose first run falls back is run again on the
+   nodesets just written and must then converge by Newton, and an operating point with X or Y
+   more than 50 mV off its VCM is refused as latched. The nodes inside the kit's cap_cmim and
+   rppd are left out, because signoff renames a drawn cell's inner nets and cannot reach them.
+
+Forcing currents at zero supply
+   The startup bench forced its wrong states with 20 uA into X and Y from time zero, where the
+   supply is still at 0 V, so the forced runs' operating points fell back to transient stepping.
+   The forcing now rises over the first microsecond, and the bench has no nodesets: at zero
+   supply Newton converges without them, where the old X and Y nodesets needed gmin stepping.
+
+Nodesets of the nodes that follow VCM
+   The hd3 run at slow, mismatch sample 10 still fell back. The generator wrote every node below
+   1.2 V as an absolute level averaged over typical and slow, but VCM lies a diode and rppd drop
+   below AVDD (1.40 V at typical, 1.11 V at slow), so VCM, X, Y, the CMFB reference and the CSC
+   sink sources were set about 0.15 V off at both corners. Sample 10 moves the CSC lines of all
+   four cells 0.14 V lower again, and Newton, gmin stepping and source stepping failed. A node is
+   now written below the supply where its drop from the supply varies less between the corners
+   than its level does. The hd3 bench's deck, cut to its operating point, then converges by
+   Newton at samples 1 to 10 of every corner and at both temperature ends of every corner, where
+   samples 6 and 7 at slow had needed gmin stepping. Run alone, the deck that signoff writes for
+   sample 10 at slow takes 90 s against 204 s, with HD3 at -62.31 dBc both ways.
 
 4. Crossing runs
 ================

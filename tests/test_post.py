@@ -122,13 +122,13 @@ class Harmonics(unittest.TestCase):
 
 
 class CommonModeStep(unittest.TestCase):
-    def write(self, directory, x_settle, y_settle):
-        # exponential recovery of each node after the step at 20 us, with time constants
+    def write(self, directory, x_settle, y_settle, end=25e-6):
+        # exponential recovery of each node after the step at 5 us, with time constants
         # that put the 5% point at the given settle times
-        time = np.arange(0, 60e-6, 10e-9)
-        step = time >= 20e-6
-        x = 1.2 + np.where(step, 0.03 * np.exp(-(time - 20e-6) / (x_settle / 3.0)), 0)
-        y = 1.2 + np.where(step, -0.01 * np.exp(-(time - 20e-6) / (y_settle / 3.0)), 0)
+        time = np.arange(0, end + 1e-9, 10e-9)
+        step = time >= 5e-6
+        x = 1.2 + np.where(step, 0.03 * np.exp(-(time - 5e-6) / (x_settle / 3.0)), 0)
+        y = 1.2 + np.where(step, -0.01 * np.exp(-(time - 5e-6) / (y_settle / 3.0)), 0)
         write_table(os.path.join(directory, "cm_step.txt"), time, x, y)
         frequency = np.logspace(3, 8, 200)
         for name in ("x", "y"):
@@ -150,13 +150,70 @@ class CommonModeStep(unittest.TestCase):
         self.assertAlmostEqual(first["cm_step_y_peak_mv"], -10.0, delta=0.1)
 
     def test_unsettled_step_fails_its_row(self):
-        # a step that still rings at the end reads as the whole 40 us window
+        # a step that still rings at the end reads as the whole 20 us window
         with tempfile.TemporaryDirectory() as directory:
             self.write(directory, 3e-6, 200e-6)
             status, figures = run_post("cmfb", directory)
         self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["cm_step_settle_us"], 40.0, delta=0.1)
+        self.assertAlmostEqual(figures["cm_step_settle_us"], 20.0, delta=0.1)
         self.assertIn("pm_deg", figures)
+
+    def test_short_record_fails(self):
+        # a record that ends before twice the row's limit could pass an unsettled step
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 3e-6, 6e-6, end=12e-6)
+            status, _ = run_post("cmfb", directory)
+        self.assertEqual(status, 1)
+
+
+class Startup(unittest.TestCase):
+    def write(self, directory, settle, gain, wrong=(40e-6, 30e-6), end=280e-6):
+        # common mode 2.2 V reached through a 20 mV step at the settle time, and a
+        # 10 kHz tone from 130 us at the given gain
+        time = np.arange(0, end + 1e-9, 0.2e-6)
+        level = 2.2 + np.where(time < settle, 0.02, 0.0)
+        write_table(os.path.join(directory, "startup_cm.txt"), time, level)
+        tone = np.where(time >= 130e-6, 0.1 * np.sin(2 * np.pi * 10e3 * (time - 130e-6)), 0.0)
+        write_table(os.path.join(directory, "startup_in.txt"), time, tone)
+        write_table(os.path.join(directory, "startup_out.txt"), time, gain * tone)
+        late = time <= 130e-6 + 1e-9
+        for name, moment in zip(("x_high", "y_high"), wrong):
+            write_table(os.path.join(directory, f"startup_{name}.txt"), time[late],
+                        2.2 + np.where(time[late] < moment, 0.3, 0.0))
+
+    def test_known_answer(self):
+        # gain 0.9 is -0.915 dB
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 20e-6, 0.9)
+            status, figures = run_post("startup", directory)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["settle_us"], 20.0, delta=0.3)
+        self.assertAlmostEqual(figures["tone_gain_db"], 20 * np.log10(0.9), delta=0.01)
+        self.assertAlmostEqual(figures["settle_wrong_state_us"], 40.0, delta=0.3)
+
+    def test_worst_wrong_state_both_orders(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 20e-6, 1.0, wrong=(60e-6, 30e-6))
+            _, first = run_post("startup", directory)
+            self.write(directory, 20e-6, 1.0, wrong=(30e-6, 60e-6))
+            _, second = run_post("startup", directory)
+        self.assertAlmostEqual(first["settle_wrong_state_us"], 60.0, delta=0.3)
+        self.assertAlmostEqual(second["settle_wrong_state_us"], 60.0, delta=0.3)
+        self.assertAlmostEqual(first["settle_x_high_us"], 60.0, delta=0.3)
+        self.assertAlmostEqual(second["settle_y_high_us"], 60.0, delta=0.3)
+
+    def test_record_without_a_settled_tone_period_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 20e-6, 1.0, end=200e-6)
+            status, _ = run_post("startup", directory)
+        self.assertEqual(status, 1)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            self.write(directory, 20e-6, 1.0)
+            os.remove(os.path.join(directory, "startup_y_high.txt"))
+            status, _ = run_post("startup", directory)
+        self.assertEqual(status, 1)
 
 
 if __name__ == "__main__":
