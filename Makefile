@@ -48,7 +48,8 @@ prestudy: netlists
 	signoff sim $(CONFIG) prestudy --corner slow --at temp=-40,105
 	signoff sim $(CONFIG) prestudy --corner fast --at temp=-40,105
 
-# filter nodesets from the operating points at tt and slow
+# nodesets of the filter, cell, cmfb and hd3_csc benches from their
+# operating points at tt and slow, checked to converge by Newton
 nodesets: netlists
 	$(PYTHON) benches/nodesets.py
 

@@ -96,8 +96,9 @@ def project_copy(folder, group):
     for cell in CELL_FILES:
         path = folder / "cells" / f"{cell}.spice"
         path.write_text(keep_only(path.read_text(), cell, group))
-    # the schematic filter's node names
-    shutil.copy(folder / "benches" / "nodesets_schematic.spice", folder / "benches" / "nodesets.spice")
+    # the schematic netlists' node names
+    for schematic in (folder / "benches").glob("nodesets*_schematic.spice"):
+        shutil.copy(schematic, schematic.with_name(schematic.name.replace("_schematic", "")))
 
 
 # ==========================================================================

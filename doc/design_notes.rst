@@ -371,6 +371,9 @@ Operating points by transient stepping
    nodesets just written and must then converge by Newton, and an operating point with X or Y
    more than 50 mV off its VCM is refused as latched. The nodes inside the kit's cap_cmim and
    rppd are left out, because signoff renames a drawn cell's inner nets and cannot reach them.
+   The filter and cell benches get one file for the drawn gm_cell and one for the schematic, and
+   ``make mismatch-groups`` puts the schematic ones in place, because a nodeset on a drawn net
+   voids a run on the schematic with a syntax error.
 
 Forcing currents at zero supply
    The startup bench forced its wrong states with 20 uA into X and Y from time zero, where the
