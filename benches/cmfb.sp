@@ -10,8 +10,9 @@ vinp drivep VCM dc {incm}
 vinn driven VCM dc {incm}
 
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 cmxd cmxs cmyd cmys filter_core
-.nodeset v(xdut.xp)={vdd - 1.9} v(xdut.xn)={vdd - 1.9}
-.nodeset v(xdut.yp)={vdd - 1.9} v(xdut.yn)={vdd - 1.9}
+
+* every node started near the working operating point, as in the ac bench
+.include $ROOT/benches/nodesets_core.spice
 
 * Middlebrook's double injection at the sink gates, so the DC loop stays closed
 * and the amplifier keeps its real load: a series voltage, then a shunt current
@@ -20,10 +21,10 @@ iinjx   0    cmxs dc 0 ac 0
 vbreaky cmys cmyd dc 0 ac 0
 iinjy   0    cmys dc 0 ac 0
 
-* common-mode step: 1 uA into each X node from 20 us
+* common-mode step: 1 uA into each X node from 5 us
 .param step_x = 0
-istepxp 0 xdut.xp pwl(0 0 20u 0 20.1u {step_x})
-istepxn 0 xdut.xn pwl(0 0 20u 0 20.1u {step_x})
+istepxp 0 xdut.xp pwl(0 0 5u 0 5.1u {step_x})
+istepxn 0 xdut.xn pwl(0 0 5u 0 5.1u {step_x})
 
 .control
 set num_threads=1
@@ -69,7 +70,7 @@ wrdata loop_y.txt loop_db loop_phase
 * common-mode step response of the closed loops
 alterparam step_x = 1u
 reset
-tran 20n 60u 0 20n
+tran 20n 25u 0 20n
 let xcm = (v(xdut.xp) + v(xdut.xn)) / 2
 let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
 wrdata cm_step.txt xcm ycm

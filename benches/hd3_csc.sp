@@ -21,10 +21,8 @@ rtinn tdriven TINN 1k
 
 * Both two-integrator loops are steered to their working operating point, as
 * in the hd3 bench.
-.nodeset v(xdut.xcore.xp)={vdd - 1.9} v(xdut.xcore.xn)={vdd - 1.9}
-.nodeset v(xdut.xcore.yp)={vdd - 1.9} v(xdut.xcore.yn)={vdd - 1.9}
-.nodeset v(xtwin.xp)={vdd - 1.9} v(xtwin.xn)={vdd - 1.9}
-.nodeset v(xtwin.yp)={vdd - 1.9} v(xtwin.yn)={vdd - 1.9}
+.include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_twin.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -35,6 +33,10 @@ vtinn tdriven TVCM dc {incm} ac 0.5 180 sin({incm} -0.255 10k)
 
 .control
 set num_threads=1
+* operating point for make nodesets
+op
+set filetype=ascii
+write op_point.raw
 
 * cutoffs, the check of equal G
 ac dec 50 100 10meg
@@ -45,6 +47,7 @@ wrdata hd3_csc_ac.txt gain twin_gain
 * spectra
 * 100 us to settle and the four periods that the post takes. The twin, the
 * slower of the two, holds its HD3 within 0.01 dB from 60 us on at typical.
+save v(outp) v(outn) v(toutp) v(toutn)
 tran 0.1u 500u 0 0.1u
 let vout = v(outp) - v(outn)
 let tout = v(toutp) - v(toutn)
