@@ -43,6 +43,10 @@ SOURCES = {
     "cell":             ("cell", {"incm": 0}, [], 1, None),
 }
 
+# The CSC-only twin's rows run at typical alone, and at slow its transient
+# fallback stops in the latched state that the seeds cannot steer it out of.
+SOURCE_CORNERS = {"twin": ("tt",)}
+
 
 def read_operating_point(path, point=0):
     """Node voltages at one point of an ngspice ASCII raw file."""
@@ -72,7 +76,7 @@ def simulate(name):
     """Supply and node voltages at each corner, and whether any run fell back to transient stepping."""
     bench, settings, options, point, _ = SOURCES[name]
     runs = {}
-    for corner, temperature in CORNERS.items():
+    for corner, temperature in corners_of(name).items():
         out = os.path.join(OUT, f"{name}_{corner}")
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out,
                    "--at", f"temp={temperature}"] + options
@@ -95,6 +99,10 @@ def simulate(name):
             fallback |= FALLBACK in log.read()
         points.append((supply, read_operating_point(os.path.join(folders[0], "op_point.raw"), point)))
     return points, fallback
+
+
+def corners_of(name):
+    return {corner: CORNERS[corner] for corner in SOURCE_CORNERS.get(name, CORNERS)}
 
 
 def check_common_mode(voltages, prefix, reference, where):
@@ -192,8 +200,8 @@ def level(points, node):
     return f"{round(sum(levels) / len(levels), 4) + 0.0:.4f}"
 
 
-def write(output, points, rename, banner_of=None):
-    corners = " and ".join(f"{corner} ({temperature} C)" for corner, temperature in CORNERS.items())
+def write(output, points, rename, banner_of=None, corners=CORNERS):
+    corners = " and ".join(f"{corner} ({temperature} C)" for corner, temperature in corners.items())
     note = (f"Averaged from the operating points at {corners}. A node is written below the supply "
             "where its level follows the supply between them more closely than it holds against ground.")
     lines = banner(banner_of or output) + ["* " + line for line in textwrap.wrap(note, 74)] + [""]
@@ -223,13 +231,13 @@ def generate(name):
             raise SystemExit(f"nodesets: {bench} still falls back to transient stepping, see {OUT}")
         for output, rename, read in outputs:
             if read:
-                write(read, points, rename, output)
+                write(read, points, rename, output, corners_of(name))
 
     if latch:
-        for corner, (_, voltages) in zip(CORNERS, points):
+        for corner, (_, voltages) in zip(corners_of(name), points):
             check_common_mode(voltages, *latch, f"{bench} at {corner}")
     for output, rename, read in outputs:
-        count = write(output, points, rename)
+        count = write(output, points, rename, corners=corners_of(name))
         print(f"nodesets: {count} nodes written to {output}")
         # the drawn netlist's runs must not meet the schematic's names
         if read and read != output:

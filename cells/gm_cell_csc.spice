@@ -64,11 +64,11 @@ xmton1 outn VBN  AVSS AVSS sg13_hv_nmos w=2u  l=8u  ng=1
 xmton2 outn VBN  AVSS AVSS sg13_hv_nmos w=2u  l=8u  ng=1
 xmton3 outn VBN  AVSS AVSS sg13_hv_nmos w=2u  l=8u  ng=1
 
-* controlled part, two VCMFB units per side
-xmcop1 outp VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcop2 outp VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcon1 outn VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
-xmcon2 outn VCMFB AVSS AVSS sg13_hv_nmos w=4u l=16u ng=1
+* controlled part, two VCMFB units per side, the cell's sink unit
+xmcop1 outp VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcop2 outp VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcon1 outn VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
+xmcon2 outn VCMFB AVSS AVSS sg13_hv_nmos w=8u l=16u ng=1
 
 * --------------------------------------------------------------------------
 * Port wiring

@@ -440,6 +440,15 @@ Twin latched in the hd3_csc operating point
    point and 49.768 kHz with nodesets, which is the ac bench's figure. The hd3_csc bench needs
    nodesets of the twin's working state for csc_only_cutoff to be judged on the working state.
 
+Twin after the wider sinks
+   Once the cell's sinks went to w 8u and the CMFB amplifier's units to their W/L, the twin's
+   controlled sinks of w 4u no longer matched the amplifier's balance unit, and ``make
+   nodesets`` found the twin's operating point by transient stepping at both corners, latched at
+   typical with X at 2.34 V and Y at 0.05 V, where csc_only_cutoff read +27.6%. The twin's
+   controlled units went to the cell's w 8u, and Newton then converged at typical from the
+   filter's seeds. At slow the fallback still stops in the latched state, so the twin's
+   nodesets are taken at typical alone, where its two rows run.
+
 Bank fault after the bank scaling
    The planted bank-wiring patch carried the old bank sizes as context, so after the scaling it
    no longer applied and signoff reported the fault as an error rather than a catch. The patch was
