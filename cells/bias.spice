@@ -27,13 +27,13 @@ xm_vbsf   VBSF   VBSF   AVDD   AVDD   sg13_hv_pmos w=10u  l=1u    ng=2   $ VBSF 
 * --------------------------------------------------------------------------
 * common-mode reference
 * --------------------------------------------------------------------------
-* AVDD less VCM sets the CSC overdrive through the replica, and VCM less the
-* Y swing sets the sink headroom at 2 Vpp. The diode runs closer to its
-* temperature-independent density than a long one, so the drop rises by
-* 0.09 V from -40 to 105 C at typical. At w 2u l 8u it rose by 0.19 V, and
-* the sinks left saturation at slow, 105 C.
-xm_cm     CMTOP  CMTOP  AVDD   AVDD   sg13_hv_pmos w=2u   l=4u    ng=1   $ 1.51 V at 5 uA
-xr_cm     CMTOP  VCM    AVSS          rppd         w=1u   l=290u           $ 74 kOhm
+* The diode runs well above its temperature-independent density, so AVDD
+* less VCM rises by 0.19 V from -40 to 105 C (1.81 to 2.00 V at typical).
+* That keeps the VSC overdrive up at fast, 105 C, where the VSC's a3 sign
+* change falls to its Vds_v with 0.1 V less drop. The short rppd lifts the
+* typical drop to 1.90 V.
+xm_cm     CMTOP  CMTOP  AVDD   AVDD   sg13_hv_pmos w=2u   l=8u    ng=1   $ 1.88 V at 5 uA
+xr_cm     CMTOP  VCM    AVSS          rppd         w=1u   l=15u            $ 4 kOhm
 xm_sinkcm VCM    NBIAS  AVSS   AVSS   sg13_hv_nmos w=4u   l=8u    ng=1   $ 5 uA
 
 * --------------------------------------------------------------------------

@@ -586,8 +586,10 @@ Sinks at the hot, slow corner
    AVDD less VCM rose by 0.19 V from -40 to 105 C and VCM, with X and Y, fell to 0.918 V. The
    sinks' Vdsat rose with temperature to 0.48 V, so a Y trough at 0.43 V left them no room.
    The sink units went to w 8u, which lowers their Vdsat by 0.12 V and leaves their flicker
-   current unchanged, and the VCM diode went to w 2u, l 4u over 74 kOhm of rppd, which halves
-   the drift of the drop. Section 7 gives the attempts and the margins before and after.
+   current unchanged. A VCM diode with half the drift was tried with them and gave more margin
+   at slow, 105 C, but it took the VSC's a3 sign change down to Vds_v at fast, 105 C, so the
+   VCM reference was kept as it was. Section 7 gives the attempts and the margins before and
+   after.
 
 CMFB margin after the wider sinks
    Twice the sink width doubled the gate capacitance on each CMFB output and raised the sinks'
@@ -1348,21 +1350,26 @@ project, gave the attempts below.
 3. Sink units of w 6u, 8u and 12u with the bias unchanged gave -47.8, -53.7 and -59.7 dBc at slow,
    105 C. The margins show why VCM alone cannot close it: at slow, 105 C the drop must lie between
    1.88 V (CSC within 30 mV of triode) and 1.99 V (sinks 30 mV inside saturation), a 0.11 V window.
-4. Sink units of w 8u with a diode of w 2u, l 4u over four rppd segments (74 kOhm), kept. The drop
-   now rises by 0.09 V from -40 to 105 C at typical (1.832 to 1.921 V), 0.09 V at slow and 0.09 V
-   at fast, and VCM at slow, 105 C rises by 48 mV. The sink width leaves their flicker current
-   unchanged (it goes as the current over the square of the length), and the noise at slow, 105 C
-   moved from 125.6 to 122.5 uVrms.
+4. Sink units of w 8u with a diode of w 2u, l 4u over four rppd segments (74 kOhm). The drop rose
+   by 0.09 V from -40 to 105 C at typical (1.832 to 1.921 V), VCM at slow, 105 C rose by 48 mV,
+   and 2 Vpp read -56.9 dBc at worst and -58.2 dBc at slow, 105 C (extracted gm_cell). The full
+   run of ``.ci/run`` then failed the pre-study rows at fast, 105 C: with 0.09 V less drop the
+   VSC overdrive fell to 1.29 V, the VSC pair's a3 changed sign at 0.30 V, on its Vds_v of 0.29 V
+   (prestudy_vsc_a3_sign -1, prestudy_sign_change_margin 0.75 against 1.15). Not kept.
+
+The sink units of w 8u (attempt 3) are kept with the VCM reference unchanged. The sink width
+leaves their flicker current unchanged (it goes as the current over the square of the length).
+The VCM drift is a real cause of the loss at slow, 105 C, but the VSC's a3 sign change at fast,
+105 C needs the drop that the drift gives there, so the margin comes from the sinks alone.
 
 The margins after the change are in the table that ``make margins`` writes below. At 2 Vpp the
-sinks are no longer among the three closest groups at any point. The CSC of GIN and GFB leads at
-typical and fast, and at slow the VSC boosters of GIN and GFB (xgin.xmbv) come first, 1 mV beyond
-the edge for 8% of the period at -40 C and 40 mV inside it at 105 C.
+sinks of GI keep 51 mV at slow, 105 C, and the VSC boosters of GIN and GFB come nearest there.
+Every other point is as before the change.
 
 .. margins begin
 
 ``make margins`` ran the hd3 bench on the schematic filter, low range, 10 kHz, at 2 and 3 Vpp
-nominal drive, at every corner and both temperature ends (2 minutes), and saved Vds less Vdsat of
+nominal drive, at every corner and both temperature ends (1 minutes), and saved Vds less Vdsat of
 every MOS device but the bank switches over the last period. The margin is Vdsat less Vds for a
 device in triode at the operating point and Vds less Vdsat for the others, so a negative margin
 means the device left its region. The table below gives the 3 devices with the smallest margin at
@@ -1383,253 +1390,253 @@ units of GI).
      - -40
      - 2.03
      - xgin.xmc
-     - 256
-     - -27
-     - 14
+     - 242
+     - -42
+     - 18
    * - tt
      - -40
      - 2.03
      - xgfb.xmc
-     - 256
-     - -27
-     - 14
+     - 242
+     - -41
+     - 18
    * - tt
      - -40
      - 2.03
-     - xgin.xmbv
-     - 115
-     - 66
+     - xgin.xmf
+     - 372
+     - 62
      - 0
    * - tt
      - 105
      - 2.03
      - xgin.xmc
-     - 309
-     - 33
+     - 354
+     - 77
      - 0
    * - tt
      - 105
      - 2.03
      - xgfb.xmc
-     - 309
-     - 34
+     - 354
+     - 77
      - 0
    * - tt
      - 105
      - 2.03
      - xgin.xmbv
-     - 160
-     - 110
+     - 153
+     - 106
      - 0
-   * - slow
-     - -40
-     - 2.03
-     - xgin.xmbv
-     - 47
-     - -1
-     - 8
-   * - slow
-     - -40
-     - 2.03
-     - xgfb.xmbv
-     - 47
-     - -1
-     - 8
    * - slow
      - -40
      - 2.03
      - xgin.xmc
-     - 280
-     - -1
-     - 3
+     - 249
+     - -34
+     - 16
+   * - slow
+     - -40
+     - 2.03
+     - xgfb.xmc
+     - 249
+     - -32
+     - 16
+   * - slow
+     - -40
+     - 2.03
+     - xgin.xmbv
+     - 52
+     - 1
+     - 0
    * - slow
      - 105
      - 2.02
      - xgin.xmbv
-     - 90
-     - 40
+     - 85
+     - 37
      - 0
    * - slow
      - 105
      - 2.02
      - xgfb.xmbv
-     - 90
-     - 40
+     - 85
+     - 38
      - 0
    * - slow
      - 105
      - 2.02
-     - xgin.xmc
-     - 339
-     - 63
+     - xgi.xmco
+     - 556
+     - 51
      - 0
    * - fast
      - -40
      - 2.03
      - xgin.xmc
-     - 232
-     - -56
+     - 235
+     - -52
      - 20
    * - fast
      - -40
      - 2.03
      - xgfb.xmc
-     - 232
-     - -55
+     - 235
+     - -51
      - 20
    * - fast
      - -40
      - 2.03
      - xgin.xmf
-     - 385
-     - 74
+     - 389
+     - 77
      - 0
    * - fast
      - 105
      - 2.03
      - xgin.xmc
-     - 279
-     - 2
+     - 336
+     - 58
      - 0
    * - fast
      - 105
      - 2.03
      - xgfb.xmc
-     - 279
-     - 2
+     - 336
+     - 58
      - 0
    * - fast
      - 105
      - 2.03
      - xgin.xmbv
-     - 222
-     - 172
+     - 213
+     - 167
      - 0
    * - tt
      - -40
      - 3.03
      - xgfb.xmc
-     - 256
-     - -164
-     - 30
+     - 242
+     - -172
+     - 31
    * - tt
      - -40
      - 3.03
      - xgin.xmc
-     - 256
-     - -164
-     - 30
+     - 242
+     - -171
+     - 31
    * - tt
      - -40
      - 3.03
      - xgfb.xmf
-     - 385
-     - -103
-     - 18
-   * - tt
-     - 105
-     - 3.04
-     - xgin.xmc
-     - 309
-     - -98
-     - 23
-   * - tt
-     - 105
-     - 3.04
-     - xgfb.xmc
-     - 309
-     - -95
-     - 23
-   * - tt
-     - 105
-     - 3.04
-     - xgin.xmv
-     - 527
-     - 84
-     - 0
-   * - slow
-     - -40
-     - 3.02
-     - xgin.xmc
-     - 280
-     - -141
-     - 27
-   * - slow
-     - -40
-     - 3.02
-     - xgfb.xmc
-     - 280
-     - -136
-     - 27
-   * - slow
-     - -40
-     - 3.02
-     - xgfb.xmf
-     - 384
-     - -83
-     - 18
-   * - slow
-     - 105
-     - 2.93
-     - xgi.xmco
-     - 609
-     - -113
+     - 371
+     - -121
      - 20
-   * - slow
+   * - tt
      - 105
-     - 2.93
-     - xgi.xmfo
-     - 615
-     - -93
-     - 19
-   * - slow
-     - 105
-     - 2.93
+     - 3.04
      - xgin.xmc
-     - 339
-     - -65
-     - 19
+     - 354
+     - -51
+     - 17
+   * - tt
+     - 105
+     - 3.04
+     - xgfb.xmc
+     - 354
+     - -49
+     - 16
+   * - tt
+     - 105
+     - 3.04
+     - xgin.xmbv
+     - 153
+     - 86
+     - 0
+   * - slow
+     - -40
+     - 3.03
+     - xgin.xmc
+     - 249
+     - -174
+     - 30
+   * - slow
+     - -40
+     - 3.03
+     - xgfb.xmc
+     - 249
+     - -171
+     - 30
+   * - slow
+     - -40
+     - 3.03
+     - xgfb.xmf
+     - 355
+     - -111
+     - 22
+   * - slow
+     - 105
+     - 2.86
+     - xgi.xmco
+     - 556
+     - -138
+     - 23
+   * - slow
+     - 105
+     - 2.86
+     - xgi.xmfo
+     - 562
+     - -113
+     - 23
+   * - slow
+     - 105
+     - 2.86
+     - xgin.xmc
+     - 369
+     - -33
+     - 13
    * - fast
      - -40
      - 3.03
      - xgfb.xmc
-     - 232
+     - 235
      - -163
      - 32
    * - fast
      - -40
      - 3.03
      - xgin.xmc
-     - 232
-     - -162
+     - 235
+     - -161
      - 32
    * - fast
      - -40
      - 3.03
      - xgfb.xmf
-     - 386
-     - -124
+     - 389
+     - -128
      - 19
    * - fast
      - 105
      - 3.05
      - xgin.xmc
-     - 279
-     - -128
-     - 27
+     - 336
+     - -71
+     - 20
    * - fast
      - 105
      - 3.05
      - xgfb.xmc
-     - 279
-     - -126
-     - 27
+     - 336
+     - -69
+     - 20
    * - fast
      - 105
      - 3.05
-     - xgin.xmv
-     - 527
-     - 82
+     - xgfb.xmv
+     - 587
+     - 136
      - 0
 
 
@@ -1649,62 +1656,64 @@ by 0.001 dB (section 8).
      - 1 Vpp, before / after (dBc)
      - 2 Vpp, before / after (dBc)
      - 3 Vpp, before / after (dBc)
-     - X and Y, after (V)
-     - Outputs, after (V)
+     - X and Y at 2 Vpp (V)
+     - Outputs at 2 Vpp (V)
    * - tt
      - -40
-     - -78.4 / -81.5
-     - -58.6 / -61.4
-     - -37.7 / -40.1
-     - 1.461
-     - 2.317
+     - -78.4 / -78.4
+     - -58.6 / -58.7
+     - -37.7 / -37.8
+     - 1.484
+     - 2.340
    * - tt
      - 27
-     - -80.9 / -78.5
-     - -62.9 / -61.0
-     - -46.0 / -44.2
-     - 1.417
-     - 2.222
+     - -80.9 / -80.9
+     - -62.9 / -63.0
+     - -46.0 / -46.1
+     - 1.395
+     - 2.200
    * - tt
      - 105
-     - -82.2 / -76.5
-     - -65.6 / -60.5
-     - -50.5 / -46.4
-     - 1.373
-     - 2.102
+     - -82.2 / -82.7
+     - -65.6 / -66.1
+     - -50.5 / -51.7
+     - 1.299
+     - 2.029
    * - slow
      - -40
-     - -75.1 / -79.6
-     - -57.3 / -62.0
-     - -37.4 / -41.3
-     - 1.058
-     - 1.971
+     - -75.1 / -75.1
+     - -57.3 / -57.3
+     - -37.4 / -37.6
+     - 1.107
+     - 2.020
    * - slow
      - 105
-     - -66.1 / -75.9
-     - -39.2 / -58.2
-     - -24.5 / -32.0
-     - 0.966
-     - 1.751
+     - -66.1 / -76.3
+     - -39.2 / -53.6
+     - -24.5 / -28.5
+     - 0.918
+     - 1.703
    * - fast
      - -40
-     - -77.5 / -76.8
-     - -57.5 / -56.9
-     - -37.0 / -36.7
-     - 1.863
-     - 2.663
+     - -77.5 / -77.4
+     - -57.5 / -57.5
+     - -37.0 / -37.1
+     - 1.857
+     - 2.658
    * - fast
      - 105
-     - -80.7 / -73.2
-     - -64.1 / -57.0
-     - -49.5 / -42.6
-     - 1.778
-     - 2.453
+     - -80.7 / -80.7
+     - -64.1 / -64.1
+     - -49.5 / -49.6
+     - 1.678
+     - 2.353
 
-2 Vpp now holds at every corner and both temperature ends with 6.9 dB to the -50 dBc row at worst
-(fast, -40 C, the CSC of GIN and GFB 56 mV out of triode at the peaks). 3 Vpp reads -46.4 to -32.0
-dBc, still worst at slow, 105 C, where the sinks leave saturation again by 113 mV. The usable
-swing is therefore 2 Vpp at every corner and temperature end.
+2 Vpp now holds at every corner and both temperature ends, with 3.6 dB to the -50 dBc row at
+slow, 105 C and 7.3 dB or more elsewhere (slow, -40 C, the CSC of GIN and GFB 34 mV out of triode
+at the peaks). At slow, 105 C the VSC boosters of GIN and GFB (xgin.xmbv, 37 mV) and the sinks of
+GI (51 mV) are now the devices nearest their edge. 1 Vpp there moved from -66.1 to -76.3 dBc. 3 Vpp
+reads -51.7 to -28.5 dBc and is still worst at slow, 105 C, where the sinks leave saturation
+again. The usable swing is therefore 2 Vpp at every corner and temperature end.
 
 HD3 over 100 samples
 --------------------
@@ -1753,4 +1762,13 @@ Every one of the 200 runs completed and none came near the -46 dBc limit. The wo
 slow, lies 1.4 dB above the worst of the 10 samples that CI runs there (-62.3 dBc, sample 10).
 Five slow samples reached their operating point through ngspice's transient fallback, and every
 sample's output lies between 1.003 and 1.033 Vpp, so none sat in a latched state. The 3-sigma
-estimate at slow, -64.1 dBc, leaves 18 dB to the limit.
+estimate at slow, -64.1 dBc, leaves 18 dB to the limit. This distribution is of the design before
+the sinks went to w 8u (section 7, hot, slow corner), and ``make mismatch`` was not re-run on the
+present design. CI's 10 samples at each corner cover the present one.
+
+8. CI cost
+==========
+
+.. ci cost begin
+
+.. ci cost end

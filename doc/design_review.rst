@@ -184,9 +184,9 @@ while mending them. Their figures are simulation results too.
        independent density (AVDD less VCM rose by 0.19 V from -40 to 105 C). The controlled sinks
        and feedforward copies of GI left saturation at the troughs of Y by 59 and 43 mV. The 2 Vpp
        row ran each corner at its own temperature only.
-     - Sink units at w 8u (Vdsat 0.12 V lower, flicker current unchanged). VCM diode at w 2u, l 4u
-       over 74 kOhm of rppd, so the drop rises by 0.09 V over temperature. 2 Vpp reads -56.9 dBc at
-       worst (fast, -40 C) and -58.2 dBc at slow, 105 C.
+     - Sink units at w 8u (Vdsat 0.12 V lower, flicker current unchanged). A VCM diode with half
+       the drift gave more margin but moved the VSC's a3 sign change onto Vds_v at fast, 105 C,
+       so the VCM reference stays, and its comment now gives its real drift.
      - hd3_2vpp and hd3_2vpp_temperature_ends rows, ``make margins`` (design notes section 7)
    * - R17
      - high
