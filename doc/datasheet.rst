@@ -12,9 +12,10 @@ railquietfilter datasheet
 railquietfilter is a fully differential second-order Butterworth low-pass filter for the input of
 a SAR ADC on IHP SG13G2. Its cutoff is 50 kHz or 200 kHz, selected by the RANGE pin, and a 3-bit
 static trim code scales it in steps of about 4%. It runs from one analog supply of 3.0 to 3.6 V
-over -40 to 105 C, draws 1.98 mW at typical, and holds its third harmonic at or below -66 dBc at
-1 Vpp differential output at every corner and both temperature ends, at or below -62 dBc over
-mismatch, and at or below -57 dBc at 2 Vpp. The filter has no clock.
+over -40 to 105 C, draws 1.98 mW at typical, and holds its third harmonic at or below -75 dBc at
+1 Vpp differential output at every corner and both temperature ends, at or below -65 dBc over
+mismatch, and at or below -53 dBc at 2 Vpp, its usable swing (section 4.6). The filter has no
+clock.
 
 Each of the four transconductors is linearised by third-order cancellation between two triode
 PMOS pairs in parallel, one voltage-biased with its sources on AVDD (VSC) and one current-biased
@@ -50,8 +51,8 @@ so C2 = 2 C1 gives the Butterworth Q of 0.707, and equal cells give a DC gain of
 switches both banks between four units and one, which moves the cutoff by a factor of 4 at equal
 G. The trim scales the Vds references of every cell together, and with them G and both cutoffs.
 At the committed trim code and at typical, G is 7.91 uS, the half-difference of the two output
-currents fitted by the model bench (R2 of section 4.1), and the trim bench reads 7.91 uS as
-well (R5).
+currents fitted by the model bench, and the trim bench reads 7.91 uS as well (both R1, section
+4.1).
 A real-number SystemVerilog model of the filter, fitted from the transistor blocks at each corner,
 is provided for system simulation (section 8).
 
@@ -136,7 +137,7 @@ The IP is specified for the conditions below, and every testbench of section 4 r
      - 1
      -
      - Vpp
-     - 2 Vpp held by a project row, 3 Vpp in section 5
+     - usable swing 2 Vpp, section 4.6
    * - source resistance, each input
      -
      - 1
@@ -199,8 +200,11 @@ Every figure in this section is taken at trim code 3 and at the corners below.
      - bcs
      - -40 and 105 where a row asks
 
-The figures come from the five runs in the table below, all of the circuits that this datasheet
-describes, with the three-segment R_c of the CSC drain line and the banks of section 6.4.
+The figures come from the runs in the table below. R1 ran on the circuits that this datasheet
+describes, with the sink units at w 8u, the CMFB amplifier's diode and load units at w 4u, l 8u
+and the replica's 5.4 pF on VBTAIL. R2 to R5 are runs outside CI that were made on the earlier
+design, before those changes, and have not been repeated since. Their figures describe the earlier
+design and are marked as such wherever they appear.
 
 .. list-table::
    :header-rows: 1
@@ -211,28 +215,26 @@ describes, with the three-segment R_c of the CSC drain line and the banks of sec
      - Netlist
      - Verdict
    * - R1
-     - ``signoff run signoff/railquietfilter.toml``, as run by ``.ci/run`` on a clean clone
-     - filter with the extracted gm_cell, other blocks on schematic
-     - SIGNOFF OPEN
+     - ``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/railquietfilter.toml
+       and on signoff/gm_cell.toml
+     - filter with the extracted gm_cell, other blocks on schematic, and the drawn gm_cell,
+       build/gm_cell.gds
+     - SIGNOFF OPEN (filter) and SIGNOFF PASS (gm_cell)
    * - R2
-     - ``signoff sim signoff/railquietfilter.toml model``
+     - ``make model-figures``, earlier design
      - model fitted from the blocks with the extracted gm_cell, against the same filter
      - not a sign-off
    * - R3
-     - ``signoff run signoff/gm_cell.toml``
-     - drawn gm_cell, build/gm_cell.gds
-     - SIGNOFF PASS
-   * - R4
-     - ``.ci/run`` on a clean clone, both configurations, which holds R1 and R3
-     - as R1 and R3
-     - SIGNOFF OPEN and SIGNOFF PASS
-   * - R5
-     - ``signoff sim signoff/railquietfilter.toml trim --corner tt``
-     - the trim bench's gm_cell on the real bias, extracted
+     - ``make mismatch``, 100 samples at slow and fast, earlier design
+     - filter with the extracted gm_cell
      - not a sign-off
-   * - R6
-     - ``signoff sim signoff/railquietfilter.toml hd3_csc --corner tt``
-     - filter with the extracted gm_cell, CSC-only twin on schematic with three R_c segments
+   * - R4
+     - ``make linearity`` and ``make spectrum``, earlier design
+     - model of R2, with transistor points on the extracted gm_cell
+     - not a sign-off
+   * - R5
+     - ``make crossings``, earlier design
+     - each block's shortest bench, extracted gm_cell
      - not a sign-off
 
 In R1 the filter runs with the extracted gm_cell (C-only extraction of layout/gm_cell.tcl), and
@@ -240,12 +242,10 @@ every other block (bias, vds_replica, cmfb_dda, cap_bank, sf_buffer) runs on its
 noise bench runs the whole filter on its schematic, as the specification asks. The vds_loop bench
 opens the booster loops of the schematic gm_cell core, with the drawn drain wiring added as lumped
 capacitance and extracted cells as its loads. The pre-study sweeps the schematic devices alone.
-R2 runs the model bench alone at tt, slow and fast and at five mismatch samples at tt, and gave
-the same figures as the model bench inside R1, when that bench still took the model's HD3 and
-supply rejection. R6 runs the hd3_csc bench alone at tt after the CSC-only twin went to the cell's
-three R_c segments, where R1 still ran it on four and read 27.5 dB. Every other transistor figure
-is taken from R1 and every model figure from R2. The Source column of each table
-names the run and the netlist that give the figure.
+The hd3_csc bench runs the CSC-only twin on schematic cells with three R_c segments beside the
+filter, and the trim and model benches run inside R1 as well. Every transistor figure of sections
+4.2 and 4.3 is taken from R1, and the Source column of each table names the run and the netlist
+that give the figure.
 
 Where a row runs several conditions at one corner (both ranges, both temperature ends, both
 input common modes or the mismatch samples), the corner columns give the worst of them. The
@@ -277,11 +277,11 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``hd3_gain_over_csc``, below the CSC-only filter (dB)
      - at least 6
-     - 27.0
+     - 27.1
      - not run
      - not run
-     - 21.0 (tt, 27 C)
-     - R6, extracted gm_cell, CSC-only twin on schematic
+     - 21.1 (tt, 27 C)
+     - R1, extracted gm_cell, CSC-only twin on schematic
    * - ``hd3_stretch`` (dBc)
      - at most -55 (stretch)
      - -80.9
@@ -291,73 +291,73 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``supply_rejection`` at 1 MHz, worst of 20 samples (dB)
      - at least 40
-     - 45.8
+     - 47.7
      - not run
      - not run
-     - 5.8 (tt, high range, sample 12)
+     - 7.7 (tt, high range, sample 11)
      - R1, extracted gm_cell
    * - ``supply_rejection_stretch`` (dB)
      - at least 50 (stretch)
-     - 45.8
+     - 47.7
      - not run
      - not run
-     - -4.2 (tt, high range, sample 12), missed
+     - -2.3 (tt, high range, sample 11), missed
      - R1, extracted gm_cell
    * - ``cutoff_low`` (kHz)
      - 42.5 to 57.5
-     - 49.8
+     - 49.7
      - not run
      - not run
-     - 7.3 (tt, 27 C)
+     - 7.2 (tt, 27 C)
      - R1, extracted gm_cell
    * - ``cutoff_high`` (kHz)
      - 170 to 230
-     - 199.2
+     - 198.7
      - not run
      - not run
-     - 29.2 (tt, 27 C)
+     - 28.7 (tt, 27 C)
      - R1, extracted gm_cell
    * - ``cutoff_low_spread`` at -40 C and 105 C (kHz)
      - no limit
-     - 64.2 and 38.4
-     - 59.7 and 35.5
-     - 68.4 and 41.1
+     - 64.1 and 38.4
+     - 59.7 and 35.6
+     - 68.3 and 41.1
      - no limit
      - R1, extracted gm_cell
    * - ``cutoff_high_spread`` at -40 C and 105 C (kHz)
      - no limit
-     - 256.8 and 153.8
-     - 238.5 and 141.8
-     - 274.4 and 165.0
+     - 256.3 and 153.5
+     - 238.0 and 141.8
+     - 273.8 and 164.6
      - no limit
      - R1, extracted gm_cell
-   * - passband peaking, low range, over 27 C and both temperature ends (dB)
-     - no row in R1
-     - 0.026
-     - 0.019
-     - 0.032
-     - not judged
-     - R1 ac tables, extracted gm_cell
-   * - passband peaking, high range, over 27 C and both temperature ends (dB)
-     - no row in R1
-     - 0.0005
-     - none
-     - 0.008
-     - not judged
-     - R1 ac tables, extracted gm_cell
+   * - ``passband_peaking``, low range, both temperature ends (dB)
+     - at most 0.1 (project row)
+     - 0.025
+     - 0.018
+     - 0.031
+     - 0.069 (fast, -40 C)
+     - R1, extracted gm_cell
+   * - ``passband_peaking``, high range, both temperature ends (dB)
+     - at most 0.1 (project row)
+     - 0.0006
+     - 0.000
+     - 0.0085
+     - 0.092 (fast, -40 C)
+     - R1, extracted gm_cell
    * - ``passband_gain`` at 1 kHz, both ranges (dB)
      - -1 to 0.5
-     - -0.047
+     - -0.051
      - not run
      - not run
-     - 0.547 (tt, low range)
+     - 0.551 (tt, low range)
      - R1, extracted gm_cell
    * - ``noise``, 1 kHz to cutoff, low range (uVrms)
      - at most 150
      - not judged
-     - 125.6 at 105 C
+     - 127.4 at 105 C
      - not judged
-     - 24.4 (slow, 105 C)
+     - 22.6 (slow, 105 C)
      - R1, schematic
    * - ``power``, both ranges (mW)
      - at most 2.4
@@ -368,64 +368,60 @@ The rows of the specification are given in the table below. A stretch row gates 
      - R1, extracted gm_cell
    * - ``cmfb_pm``, both loops, both ranges (deg)
      - at least 55
-     - 63.5
-     - 64.4
-     - 60.7
-     - 5.7 (fast, high range)
+     - 61.6
+     - 63.0
+     - 58.6
+     - 3.6 (fast, high range)
      - R1, extracted gm_cell
    * - ``vds_loop_pm``, replica and cell boosters (deg)
      - at least 55
-     - 66.3
-     - 61.0
-     - 69.2
-     - 6.0 (slow, CSC booster loop)
+     - 63.5
+     - 60.6
+     - 61.7
+     - 5.6 (slow, CSC booster loop)
      - R1, schematic core, loops opened
    * - ``startup``, both ranges (us)
      - at most 100
-     - 14.6
-     - 18.7
-     - 12.5
-     - 81.3 (slow, low range)
+     - 15.8
+     - 20.3
+     - 12.0
+     - 79.7 (slow, high range)
      - R1, extracted gm_cell
    * - ``function``, 10 kHz gain after start-up (dB)
      - -1.5 to 0.5
-     - -0.027
-     - -0.040
-     - -0.016
-     - 0.516 (fast, low range)
+     - -0.032
+     - -0.044
+     - -0.021
+     - 0.521 (fast, low range)
      - R1, extracted gm_cell
    * - ``model_cutoff``, both ranges (%)
      - at most 5
-     - 0.182
-     - 0.387
-     - 0.431
-     - 4.569 (fast, high range)
-     - R2, model against the extracted gm_cell filter
+     - 0.255
+     - 0.534
+     - 0.440
+     - 4.466 (slow, high range)
+     - R1, model against the extracted gm_cell filter
 
-The passband peaking is the largest rise of the differential gain above its value at 100 Hz, read
-from the ac tables of R1 at both temperature ends of each corner (row ``passband_peaking``). The
-high range is flat, with at most 0.008 dB at fast and none at slow, and the low range rises by at
-most 0.032 dB below 20 kHz. The banks that this datasheet describes follow banks whose high range
-peaked by 0.49 dB at 95 kHz at typical, which is not a Butterworth response (railquietfilter
-design notes, section 6). The project row ``passband_peaking`` (at most 0.1 dB, both ranges, both
-temperature ends) holds this with 0.032 dB at worst.
+The passband peaking is the largest rise of the differential gain above its value at 100 Hz, taken
+from the ac bench at both temperature ends of each corner (project row ``passband_peaking``, at
+most 0.1 dB in both ranges). The high range is flat, with at most 0.0085 dB at fast and none at
+slow, and the low range rises by at most 0.031 dB. The banks that this datasheet describes follow
+banks whose high range peaked by 0.49 dB at 95 kHz at typical, which is not a Butterworth response
+(railquietfilter design notes, section 6).
 
 The noise bench also runs at the other corners for its operating-point rows, and the same
-integration gives 100.8 uVrms at tt, 77.9 uVrms at slow, -40 C, and 133.9 uVrms at fast
-(R1, schematic). The fast corner is thus the noisiest that R1 simulated, 16.1 uVrms under the limit,
-although the row is judged at slow, 105 C only. At typical the supply current is 601 uA in both
-ranges (power bench, R1). At the fast corner the replica loop of the vds_loop bench prints
-427.5 degrees, a margin that has wrapped past a full turn because the self-biased current loop of
-the replica has a right-half-plane pole. The replica's closed loop settles in the startup bench at
-every corner, from the supply ramp and from both wrong states (railquietfilter design notes,
-section 3).
+integration gives 102.2 uVrms at tt, 79.0 uVrms at slow, -40 C, and 136.0 uVrms at fast
+(R1, schematic). The fast corner is thus the noisiest that R1 simulated, 14.0 uVrms under the
+limit, although the row is judged at slow, 105 C only. At typical the supply current is 601 uA in
+both ranges (power bench, R1). The replica loop of the vds_loop bench reads 63.5, 62.7 and 64.8
+degrees at tt, slow and fast, and its closed loop settles in the startup bench at every corner,
+from the supply ramp and from both wrong states (railquietfilter design notes, section 3).
 
 4.3 Project rows
 ----------------
 
 The project's own rows hold the checks of the design review and the figures that the design
-notes rely on. They are given in the table below, all from R1 except ``csc_only_cutoff``, which
-came with the three-segment twin in R6.
+notes rely on. They are given in the table below, all from R1.
 
 .. list-table::
    :header-rows: 1
@@ -441,17 +437,17 @@ came with the three-segment twin in R6.
    * - ``hd3_temperature_ends``, at -40 C and 105 C (dBc)
      - at most -46
      - -78.4
-     - -66.1
-     - -77.5
-     - 20.1 (slow, 105 C)
+     - -75.1
+     - -77.4
+     - 29.1 (slow, -40 C)
      - R1, extracted gm_cell
    * - ``csc_only_cutoff``, CSC-only filter's cutoff against the filter's (%)
      - -2 to 2
-     - 15.4
+     - 0.36
      - not run
      - not run
-     - -13.4 (tt), missed with the twin latched in the operating point, +0.25 on its working state
-     - R6, CSC-only twin on schematic (design notes, section 3)
+     - 1.64 (tt, 27 C)
+     - R1, CSC-only twin on schematic
    * - ``prestudy_vsc_a3_sign``, at -40 C and 105 C
      - at least 1
      - 1
@@ -510,24 +506,24 @@ came with the three-segment twin in R6.
      - R1, extracted gm_cell
    * - ``cmfb_step_settle`` (us)
      - at most 10
-     - 7.3
+     - 7.2
      - 8.7
-     - 5.9
+     - 5.7
      - 1.3 (slow, low range)
      - R1, extracted gm_cell
    * - ``cmfb_step_undershoot`` (%)
      - at most 20
-     - 0.005
-     - 0.097
      - 0.000
-     - 19.90 (slow, low range)
+     - 0.000
+     - 0.002
+     - 20.00 (fast, both ranges)
      - R1, extracted gm_cell
    * - ``startup_wrong_state`` (us)
      - at most 100
-     - 42.0
-     - 48.9
-     - 44.8
-     - 51.1 (slow, low range)
+     - 42.6
+     - 49.7
+     - 45.3
+     - 50.3 (slow, high range)
      - R1, extracted gm_cell
    * - ``trim_code``, committed less searched
      - 0
@@ -545,122 +541,122 @@ came with the three-segment twin in R6.
      - R1, extracted gm_cell
    * - ``trim_step`` (%)
      - at most 4
-     - 4.70
+     - 4.72
      - not run
      - not run
-     - -0.70 (tt, code 0 to 1), missed
+     - -0.72 (tt, code 0 to 1), missed
      - R1, extracted gm_cell
    * - ``op_ac_x_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.46
-     - 0.33
-     - 49.54 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_ac_y_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.45
-     - 0.33
-     - 49.55 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_ac_cmfb_x`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, low range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_ac_cmfb_y`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, low range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_supply_x_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.46
-     - 0.33
-     - 49.54 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_supply_y_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.45
-     - 0.33
-     - 49.55 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_supply_cmfb_x`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, low range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_supply_cmfb_y`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, low range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_noise_x_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.50
-     - 0.33
-     - 49.50 (slow, -40 C)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, -40 C)
      - R1, schematic
    * - ``op_noise_y_cm`` (mV)
      - -50 to 50
-     - 0.42
-     - 0.49
-     - 0.33
-     - 49.51 (slow, -40 C)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, -40 C)
      - R1, schematic
    * - ``op_noise_cmfb_x`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, -40 C)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, 105 C)
      - R1, schematic
    * - ``op_noise_cmfb_y`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, -40 C)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, 105 C)
      - R1, schematic
    * - ``op_cmfb_x_cm`` (mV)
      - -50 to 50
-     - 8.50
-     - 24.61
-     - 0.33
-     - 25.39 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_cmfb_y_cm`` (mV)
      - -50 to 50
-     - 9.53
-     - 28.70
-     - 0.33
-     - 21.30 (slow, low range)
+     - 0.37
+     - 0.44
+     - 0.28
+     - 49.56 (slow, low range)
      - R1, extracted gm_cell
    * - ``op_cmfb_cmfb_x`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, high range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_cmfb_cmfb_y`` (V)
      - 0.6 to 1.6
-     - 1.14
-     - 1.23
-     - 1.03
-     - 0.37 (slow, high range)
+     - 0.97
+     - 1.07
+     - 0.86
+     - 0.26 (fast, low range)
      - R1, extracted gm_cell
    * - ``op_vds_loop_vds_v``, replica (mV)
      - 250 to 420
@@ -671,112 +667,142 @@ came with the three-segment twin in R6.
      - R1, schematic core, loops opened
    * - ``op_vds_loop_cell_vds_v``, cell under test (mV)
      - 250 to 420
-     - 312
+     - 313
      - 337
      - 290
      - 40 (fast)
      - R1, schematic core, loops opened
    * - ``hd3_mismatch``, 10 samples (dBc)
      - at most -46
-     - -68.9
-     - -62.3
-     - -69.7
-     - 16.3 (slow, sample 10)
+     - -70.7
+     - -65.3
+     - -71.4
+     - 19.3 (slow, sample 10)
      - R1, extracted gm_cell
    * - ``output_cm_mismatch``, 20 samples a range (mV)
      - -50 to 50
      - 4.5
      - not run
      - not run
-     - 45.5 (sample 18, high range)
+     - 45.5 (sample 15, high range)
      - R1, extracted gm_cell
    * - ``output_offset_mismatch``, 20 samples a range (mV)
      - -10 to 10
-     - 12.4
+     - -15.4
      - not run
      - not run
-     - -2.4 (sample 13, high range), missed
+     - -5.4 (sample 16, low range), missed
      - R1, extracted gm_cell
    * - ``cell_a3_mean``, a3 over a1, mean of 10 samples (1/V²)
      - no limit
-     - -0.0016
+     - -0.0014
      - not run
      - not run
      - no limit
      - R1, extracted gm_cell
    * - ``cell_a3_sigma``, a3 over a1, sigma of 10 samples (1/V²)
      - no limit
-     - 0.0014
+     - 0.0011
      - not run
      - not run
      - no limit
      - R1, extracted gm_cell
    * - ``hd3_2vpp``, 2 Vpp (dBc)
      - at most -50
-     - -62.9
+     - -63.0
      - -57.3
      - -64.1
      - 7.3 (slow, -40 C)
      - R1, extracted gm_cell
    * - ``hd3_swing`` at 3 Vpp (dBc)
      - no limit
-     - -46.0
-     - -37.4
-     - -49.5
+     - -46.1
+     - -37.6
+     - -49.6
      - no limit
      - R1, extracted gm_cell
+   * - ``hd3_2vpp_temperature_ends``, 2 Vpp at -40 C and 105 C (dBc)
+     - at most -50
+     - -58.7
+     - -53.6
+     - -57.5
+     - 3.6 (slow, 105 C)
+     - R1, extracted gm_cell
+   * - ``hd3_swing_temperature_ends``, 3 Vpp at -40 C and 105 C (dBc)
+     - no limit
+     - -37.8
+     - -28.5
+     - -37.1
+     - no limit
+     - R1, extracted gm_cell
+   * - ``y_cm_2vpp``, Y common mode at 2 Vpp, -40 C and 105 C (V)
+     - no limit
+     - 1.484 and 1.299
+     - 1.107 and 0.918
+     - 1.858 and 1.678
+     - no limit
+     - R1, extracted gm_cell
+   * - ``output_cm_2vpp``, output common mode at 2 Vpp, -40 C and 105 C (V)
+     - no limit
+     - 2.340 and 2.029
+     - 2.020 and 1.703
+     - 2.658 and 2.353
+     - no limit
+     - R1, extracted gm_cell
+   * - ``vds_loop_step_pm``, closed replica loop, 1 mV reference step (deg)
+     - at least 55
+     - 67.3
+     - 69.5
+     - 64.0
+     - 9.0 (fast)
+     - R1, schematic core, replica loop closed
    * - ``noise_largest_share``, VSC devices (%)
      - no limit
      - not run
-     - 52.0 at 105 C
+     - 50.5 at 105 C
      - not run
      - no limit
      - R1, schematic
    * - ``noise_second_share``, boosters (%)
      - no limit
      - not run
-     - 14.3 at 105 C
+     - 13.9 at 105 C
      - not run
      - no limit
      - R1, schematic
    * - ``noise_third_share``, booster loads (%)
      - no limit
      - not run
-     - 12.7 at 105 C
+     - 12.6 at 105 C
      - not run
      - no limit
      - R1, schematic
 
 Two project rows miss their limits: ``trim_step`` and ``output_offset_mismatch``. Each stands on
 the pending list after the attempts recorded in the railquietfilter design notes, section 3, and
-section 9 gives the reasons. The ``cell_hd3`` row, missed until R_c went to three segments, now
-holds with 1.0 dB of margin, and the filter's HD3 holds with 20.1 dB of margin at every corner
-and both temperature ends and with 16.3 dB under mismatch.
+section 9 gives the reasons. The ``cell_hd3`` row holds with 1.0 dB of margin. The filter's HD3
+at 1 Vpp holds with 29.1 dB of margin at every corner and both temperature ends and with 19.3 dB
+under mismatch, and at 2 Vpp with 3.6 dB at slow, 105 C (section 4.6).
 
 4.4 HD3 over mismatch
 ---------------------
 
 Mismatch moves the filter's HD3 through the cell's a3, in all four cells alike, by way of the
 bias lines that the Vds replica sets (railquietfilter design notes, section 7). The worst of 10
-fixed-seed samples is -68.9 dBc at tt, -62.3 dBc at slow and -69.7 dBc at fast (R1, extracted
+fixed-seed samples is -70.7 dBc at tt, -65.3 dBc at slow and -71.4 dBc at fast (R1, extracted
 gm_cell, row ``hd3_mismatch``), sample 10 in each case. Over the same seeds the cell bench at tt
-gives a mean a3 over a1 of -0.0016 /V² and a standard deviation of 0.0014 /V² (rows
-``cell_a3_mean`` and ``cell_a3_sigma``), against -0.00104 /V² for the same extracted cell
-without mismatch (``signoff sim signoff/railquietfilter.toml cell --corner tt --at incm=0
---at temp=27 --samples 0``).
-
-A 3-sigma estimate of the filter's HD3 at tt follows from these figures. The filter's HD3
-amplitude scales with the magnitude of the cell's a3, because the four cells move together, so
-the estimate is the nominal -80.9 dBc raised by 20 log10 of (|mean| + 3 sigma) over the nominal
-magnitude, (0.00161 + 3 x 0.00136) / 0.00104 = 5.5, which gives -66.1 dBc. The method overstates
-sample 10, whose cell a3 of -0.00495 /V² predicts -67.3 dBc against the -68.9 dBc that the filter
-gives, so it errs on the safe side. At slow and fast the distribution of ``make mismatch`` over
-100 samples stands in for the estimate (railquietfilter design notes, section 7).
+gives a mean a3 over a1 of -0.0014 /V² and a standard deviation of 0.0011 /V² (rows
+``cell_a3_mean`` and ``cell_a3_sigma``, R1). The 3-sigma estimate of the filter's HD3 at tt that
+earlier issues of this datasheet gave rested on the a3 of the cell without mismatch at 27 C, which
+R1 does not run, so it is not repeated here. At slow and fast the distribution of ``make mismatch``
+over 100 samples stands in for an estimate (railquietfilter design notes, section 7), but only
+for the earlier design.
 
 The table below gives HD3 over 100 fixed-seed samples at slow (-40 C) and fast (105 C), from
-``make mismatch`` on the extracted gm_cell, with the 10 samples of R1 and the cell estimate at tt.
-Mean and sigma are those of the third harmonic's amplitude relative to the fundamental, given in
-dBc.
+``make mismatch`` on the extracted gm_cell (run R3), with the worst of the 10 samples of R1 at
+tt. R3 was made on the earlier design, before the sink units went to w 8u, and ``make mismatch``
+has not been run on the present design, so its rows describe the earlier design only. Mean and sigma are those of the third harmonic's amplitude relative to the
+fundamental, given in dBc.
 
 .. list-table::
    :header-rows: 1
@@ -788,40 +814,43 @@ dBc.
      - Mean (dBc)
      - Sigma (dBc)
      - Mean + 3 sigma (dBc)
-   * - tt, R1 and cell estimate
+   * - tt, R1
      - 10
-     - -68.9
+     - -70.7
      - not taken
      - not taken
-     - -66.1
-   * - slow
+     - not taken
+   * - slow, R3, earlier design
      - 100
      - -60.9
      - -73.3
      - -77.4
      - -64.1
-   * - fast
+   * - fast, R3, earlier design
      - 100
      - -69.2
      - -78.7
      - -84.4
      - -70.6
 
-Every one of the 200 samples holds the -46 dBc limit, the nearest by 14.9 dB.
+Every one of the 200 samples of R3 held the -46 dBc limit, the nearest by 14.9 dB.
 
 4.5 Model against the transistors
 ---------------------------------
 
 The model of section 8 is judged against the transistor filter by the specification's
-``model_cutoff`` row. Its HD3 and supply rejection have no limit and are taken outside CI by
-``make model-figures`` (railquietfilter design notes, section 6). Every model figure below is from
-R2, and every transistor figure from R1. The model bench of R2 runs its own transistor decks of
-the filter beside the model, and they gave the same cutoffs, HD3 and supply rejection as R1 to the
-printed digits.
+``model_cutoff`` row, whose model bench in R1 fits the model at tt, slow and fast and runs the
+transistor filter's ac decks beside it. The model's HD3 and supply rejection have no limit and are
+taken outside CI by ``make model-figures`` (railquietfilter design notes, section 6). It last ran
+as R2, on the earlier design before the sink units went to w 8u, and has not been run on the
+present design, so the HD3 and supply rejection tables below compare the model and the transistors
+of the earlier design. In R2 the model bench's own transistor decks gave the same cutoffs, HD3 and
+supply rejection as that design's sign-off run to the printed digits.
 
 The cutoffs of the model and of the transistors at each corner and range are given in the table
-below. The error is the model's cutoff less the transistors', over the transistors', and the
-margin is the distance of its magnitude from the 5 % limit of ``model_cutoff``.
+below, both from the model bench of R1. The error is the model's cutoff less the transistors',
+over the transistors', and the margin is the distance of its magnitude from the 5 % limit of
+``model_cutoff``.
 
 .. list-table::
    :header-rows: 1
@@ -829,55 +858,56 @@ margin is the distance of its magnitude from the 5 % limit of ``model_cutoff``.
 
    * - Corner
      - Range
-     - Model, R2 (kHz)
+     - Model, R1 (kHz)
      - Transistors, R1 (kHz)
      - Error (%)
      - Margin against 5 % (%)
    * - tt
      - low
-     - 49.859
-     - 49.768
-     - 0.182
-     - 4.818
+     - 49.826
+     - 49.699
+     - 0.255
+     - 4.745
    * - tt
      - high
-     - 199.433
-     - 199.157
-     - 0.139
-     - 4.861
+     - 199.160
+     - 198.728
+     - 0.217
+     - 4.783
    * - slow
      - low
-     - 59.655
-     - 59.744
-     - -0.149
-     - 4.851
+     - 59.495
+     - 59.666
+     - -0.287
+     - 4.713
    * - slow
      - high
-     - 237.582
-     - 238.505
-     - -0.387
-     - 4.613
+     - 236.762
+     - 238.035
+     - -0.534
+     - 4.466
    * - fast
      - low
-     - 41.229
-     - 41.113
-     - 0.281
-     - 4.719
+     - 41.174
+     - 41.057
+     - 0.283
+     - 4.717
    * - fast
      - high
-     - 165.719
-     - 165.008
-     - 0.431
-     - 4.569
+     - 165.368
+     - 164.644
+     - 0.440
+     - 4.560
 
-The row is met with 4.569 % of margin at fast in the high range. The row is judged at the three
-corners only. Over the five mismatch samples at tt the model's cutoffs differ from those of the
-bench's own transistor decks by up to 2.10 % (tt_sample_3, high range), for the reason given with
-the supply rejection below.
+The row is met with 4.466 % of margin at slow in the high range. The row is judged at the three
+corners only. Over the five mismatch samples at tt of the earlier design the model's cutoffs
+differed from those of the bench's own transistor decks by up to 2.10 % (R2, tt_sample_3, high
+range), for the reason given with the supply rejection below.
 
-The HD3 at 1 Vpp differential output, 10 kHz, low range, is given in the table below for the
-model and for the transistors (row ``hd3``), with the difference. The model is driven with 0.51 V peak of differential input, and its
-output came out at 1.014 to 1.016 Vpp.
+The HD3 at 1 Vpp differential output, 10 kHz, low range, of the earlier design is given in the
+table below for the model and for the transistors, both from R2, with the difference. The model is
+driven with 0.51 V peak of differential input, and its output came out at 1.014 to 1.016 Vpp.
+Section 4.2 gives the present design's transistor HD3.
 
 .. list-table::
    :header-rows: 1
@@ -885,7 +915,7 @@ output came out at 1.014 to 1.016 Vpp.
 
    * - Corner
      - Model, R2 (dBc)
-     - Transistors, R1 (dBc)
+     - Transistors, R2 (dBc)
      - Model less transistors (dB)
    * - tt
      - -81.69
@@ -904,9 +934,9 @@ The model bench fits the cell's DC transfer from two sweeps that leave zero inpu
 directions, because a single sweep from -1.2 V found a second state of the cell with its common
 source collapsed at slow and fast (railquietfilter design notes, section 7).
 
-The supply rejection at 1 MHz of the first five mismatch samples at tt is given in the table below,
-for the model and for the transistors (row ``supply_rejection`` of R1 and the model bench's own
-transistor decks in R2, which agree).
+The supply rejection at 1 MHz of the first five mismatch samples at tt of the earlier design is
+given in the table below, for the model and for the model bench's own transistor decks, both from
+R2.
 
 .. list-table::
    :header-rows: 1
@@ -952,7 +982,99 @@ The mismatch of a sample is drawn anew in every deck, so the single cell and the
 model is fitted from and the whole transistor filter of the same sample hold different draws, and
 the two agree in spread and not sample by sample. The model's worst of five lies 5.4 dB above the
 transistors' in the low range and 5.0 dB above in the high range, so it errs on the optimistic
-side, and the supply rejection of the transistors in section 4.2 is the figure to design with.
+side, and the supply rejection of the transistors in section 4.2, from R1, is the figure to design
+with.
+
+4.6 Usable swing
+----------------
+
+The usable swing is the largest differential output swing of the three that the hd3 bench runs
+(1, 2 and 3 Vpp, 10 kHz, low range) at which HD3 is at most -50 dBc, the project's limit at 2 Vpp.
+The table below gives HD3 at each swing for every corner at its own temperature and at both
+temperature ends, with the common modes of X and Y and of the outputs at 2 Vpp (R1, extracted
+gm_cell). The figures come from rows ``hd3``, ``hd3_2vpp`` and ``hd3_swing`` at each corner's own
+temperature and from rows ``hd3_temperature_ends``, ``hd3_2vpp_temperature_ends``,
+``hd3_swing_temperature_ends``, ``y_cm_2vpp`` and ``output_cm_2vpp`` at the temperature ends. The
+common modes at 27 C, and that of X everywhere, are the ``x_cm_v``, ``y_cm_v`` and ``out_cm_v``
+figures that each hd3 run prints in its post.log. X and Y sit on the same common mode to the mV.
+Slow at -40 C and fast at 105 C are each corner's own temperature and a temperature end, and both
+runs gave the same figures there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 14 14 14
+
+   * - Corner
+     - Temperature (C)
+     - HD3, 1 Vpp (dBc)
+     - HD3, 2 Vpp (dBc)
+     - HD3, 3 Vpp (dBc)
+     - X and Y common mode, 2 Vpp (V)
+     - Output common mode, 2 Vpp (V)
+     - Usable swing
+   * - tt
+     - 27
+     - -80.9
+     - -63.0
+     - -46.1
+     - 1.396
+     - 2.200
+     - 2 Vpp
+   * - tt
+     - -40
+     - -78.4
+     - -58.7
+     - -37.8
+     - 1.484
+     - 2.340
+     - 2 Vpp
+   * - tt
+     - 105
+     - -82.7
+     - -66.1
+     - -51.7
+     - 1.299
+     - 2.029
+     - 3 Vpp
+   * - slow
+     - -40
+     - -75.1
+     - -57.3
+     - -37.6
+     - 1.107
+     - 2.020
+     - 2 Vpp
+   * - slow
+     - 105
+     - -76.3
+     - -53.6
+     - -28.5
+     - 0.918
+     - 1.703
+     - 2 Vpp
+   * - fast
+     - -40
+     - -77.4
+     - -57.5
+     - -37.1
+     - 1.858
+     - 2.658
+     - 2 Vpp
+   * - fast
+     - 105
+     - -80.7
+     - -64.1
+     - -49.6
+     - 1.678
+     - 2.353
+     - 2 Vpp
+
+2 Vpp holds at every corner and both temperature ends. The least margin to -50 dBc is 3.6 dB, at
+slow, 105 C, where X and Y sit lowest (0.918 V) and the sinks of GI come nearest the edge of
+saturation (railquietfilter design notes, section 7). Everywhere else 2 Vpp keeps at least 7.3 dB
+(slow, -40 C). Only typical at 105 C also holds 3 Vpp, at -51.7 dBc. At slow, 105 C the 3 Vpp drive
+gives only 2.860 Vpp at the output, and HD3 there is -28.5 dBc. The filter is therefore specified
+for a usable swing of 2 Vpp, which holds at every corner and temperature end.
 
 5. Typical curves
 =================
@@ -968,8 +1090,9 @@ each plot's title names its run and netlist.
 .. figure:: hd3_swing.png
 
    Figure 2. HD3 at 10 kHz against differential output swing, low range, at tt, slow and fast,
-   extracted gm_cell, hd3 bench of R1 (rows ``hd3`` and ``hd3_swing``). The specification's
-   limit applies at 1 Vpp.
+   extracted gm_cell, hd3 bench of R1 (rows ``hd3``, ``hd3_2vpp`` and ``hd3_swing``), each corner
+   at its own temperature. The specification's limit applies at 1 Vpp. Section 4.6 gives the
+   temperature ends.
 
 .. figure:: noise_density.png
 
@@ -982,10 +1105,11 @@ each plot's title names its run and netlist.
    mismatch samples of each range at tt, extracted gm_cell, supply bench of R1. The worst sample
    of each range is marked, and the row is judged at 1 MHz.
 
-At 2 Vpp the HD3 is -57.3 dBc at slow and -62.9 dBc at typical, within the project's -50 dBc
-(row ``hd3_2vpp``), and at 3 Vpp it reaches -37.4 dBc at slow (R1). At 3 Vpp the CSC devices of
+At 2 Vpp the HD3 is -57.3 dBc at slow and -63.0 dBc at typical, within the project's -50 dBc
+(row ``hd3_2vpp``), and at 3 Vpp it reaches -37.6 dBc at slow (R1). At 3 Vpp the CSC devices of
 GIN and GFB leave triode at every corner, and at slow the VSC devices and their boosters follow
-(railquietfilter design notes, section 7).
+(railquietfilter design notes, section 7). At slow, 105 C the sinks of GI leave saturation again
+at 3 Vpp, where HD3 reaches -28.5 dBc (section 4.6).
 
 6. Application notes
 ====================
@@ -1002,17 +1126,22 @@ capacitive load and draws no DC current. A higher source impedance has not been 
 -----------------
 
 VCM is the common-mode reference for the driving stage. It is a PMOS diode drop below AVDD,
-decoupled to AVDD inside the IP, and it lies 1.74 to 2.08 V below AVDD over the corners and both
-temperature ends (1.90 V at typical, railquietfilter design notes, section 1).
+decoupled to AVDD inside the IP, and it lies 1.743 V (fast, -40 C) to 2.082 V (slow, 105 C) below
+AVDD over the corners and both temperature ends (pre-study of R1). At typical, 27 C, VCM is
+1.395 V (the VCM_FIT that the model bench of R1 writes at tt). The drop grows with temperature by
+0.18 to 0.19 V from -40 to 105 C at every corner, which sets the low common modes of X, Y and the
+outputs at slow, 105 C (section 4.6).
 Because VCM follows AVDD, the driving stage must take its common mode from the VCM pin and not
 from a ground-referred voltage. VCM must drive only high-impedance inputs, since its load current
 has not been characterised.
 
 The input common mode must stay within 0.1 V of VCM. The crossing runs at typical with the input
-common mode 0.1 V high and 0.1 V low give the figures below (railquietfilter design notes,
-section 4, extracted gm_cell). They were made before the capacitor banks were resized and before
-R_c went to three segments, so every figure in it is of the earlier design. The cell_hd3 and
-cell_s_headroom rows of section 4.3 give the present cell with the input common mode 0.1 V high.
+common mode 0.1 V high and 0.1 V low give the figures below (``make crossings``, run R5,
+railquietfilter design notes, section 4, extracted gm_cell). They were made before the capacitor
+banks were resized, before R_c went to three segments and before the sink units went to w 8u, so
+every figure in the table is of the earlier design, and the crossing runs have not been repeated
+on the present one. The cell_hd3 and cell_s_headroom rows of section 4.3 give the present cell
+with the input common mode 0.1 V high (R1).
 
 .. list-table::
    :header-rows: 1
@@ -1051,10 +1180,12 @@ simulated.
 
 Each output is a PMOS source follower with its well on its source. Every bench loads each
 output with 2 pF behind 100 Ohm, which stands for the ADC's sampling capacitor behind its
-switch. The output common mode lies above VCM by 0.81 V at typical, 0.91 V at slow and 0.68 V
-at fast (operating point of the ac bench, R1). The ADC's input range must therefore include
-VCM plus 0.68 to 0.91 V, with each output swinging 0.5 Vpp around it at 1 Vpp differential. The
-charge kick of a switching sampling capacitor and the output's recovery from it have not been
+switch. The followers shift the common mode up from Y by 0.805 V at typical, 0.913 V at slow and
+0.675 V at fast (buffer level shift fitted by the model bench of R1). At 2 Vpp differential, the
+usable swing, the output common mode lies between 1.703 V (slow, 105 C) and 2.658 V (fast, -40 C)
+over the corners and both temperature ends, and at 2.200 V at typical, 27 C (section 4.6, R1).
+Each output swings 1 Vpp around it, so the ADC's input range must include 1.20 to 3.16 V to take
+the usable swing at every corner and temperature end. The charge kick of a switching sampling capacitor and the output's recovery from it have not been
 simulated, so the ADC's acquisition time must be checked against the follower in the system
 simulation.
 
@@ -1066,16 +1197,16 @@ RANGE selects the cutoff. At 0 every unit of both capacitor banks is connected (
 switched units of 57.46 um square and a fixed unit of 35.07 um square, and the C2 bank has
 switched units of 76.59 um square and a fixed unit of 72.51 um square. With the capacitance at X and Y that
 does not switch, this sets C1/C2 to 0.54 in the low range and 0.48 in the high range (model fit
-of R2 at tt), where the cells' lag would otherwise raise Q and peak the response (railquietfilter
-design notes, section 6). The two cutoffs are 49.8 and 199.2 kHz at typical (R1), a ratio of 4.0,
+of R1 at tt), where the cells' lag would otherwise raise Q and peak the response (railquietfilter
+design notes, section 6). The two cutoffs are 49.7 and 198.7 kHz at typical (R1), a ratio of 4.0,
 and both ranges draw the same power.
 
 TRIM2 to TRIM0 form a binary code that scales the Vds references of all four cells, and with
 them G and both cutoffs. Code 3 (011) is committed, every figure of section 4 is taken at it,
 and the code is held at every corner. The trim does not correct the spread over process and
-temperature (section 4.2), which is 35.5 to 68.4 kHz in the low range at code 3. The code and
-the low-range cutoff at typical, 27 C, are given in the table below (trim bench, extracted
-gm_cell: G from R5, the cutoffs from R1, which R5 repeated to the printed digit).
+temperature (section 4.2), which is 35.6 to 68.3 kHz in the low range at code 3. The code and
+the low-range cutoff at typical, 27 C, are given in the table below (trim bench of R1, extracted
+gm_cell).
 
 .. list-table::
    :header-rows: 1
@@ -1087,40 +1218,40 @@ gm_cell: G from R5, the cutoffs from R1, which R5 repeated to the printed digit)
      - Cutoff, low range (kHz)
    * - 0
      - 000
-     - 6.93
-     - 43.714
+     - 6.94
+     - 43.591
    * - 1
      - 001
      - 7.26
-     - 45.768
+     - 45.649
    * - 2
      - 010
-     - 7.58
-     - 47.830
+     - 7.59
+     - 47.709
    * - 3
      - 011
      - 7.91
-     - 49.888
+     - 49.772
    * - 4
      - 100
-     - 8.23
-     - 51.950
+     - 8.24
+     - 51.840
    * - 5
      - 101
-     - 8.56
-     - 54.021
+     - 8.57
+     - 53.916
    * - 6
      - 110
      - 8.89
-     - 56.102
+     - 56.003
    * - 7
      - 111
-     - 9.21
-     - 58.199
+     - 9.22
+     - 58.105
 
-The trim reaches 12.4% below and 16.7% above code 3, and its steps lie between 3.74% and 4.70%,
+The trim reaches 12.4% below and 16.7% above code 3, and its steps lie between 3.75% and 4.72%,
 the largest from code 0 to code 1. The trim bench runs its own filter deck, and at code 3 it reads
-0.12 kHz above the ac bench's 49.77 kHz. RANGE and the trim pins are static and are buffered by
+49.772 kHz against the ac bench's 49.699 kHz. RANGE and the trim pins are static and are buffered by
 transistor inverters inside the IP. Their switching while the filter runs has not been
 simulated.
 
@@ -1136,11 +1267,12 @@ units alternate between the two sides, and every NMOS row lies between substrate
 
 .. figure:: gm_cell_layout.png
 
-   Figure 5. The drawn gm_cell core, build/gm_cell.gds from ``make layout``, the layout of R3
-   and of the extracted cell in R1 and R2.
+   Figure 5. The drawn gm_cell core, build/gm_cell.gds from ``make layout``, the layout that R1
+   checks and extracts.
 
-The figures of the drawn cell are given in the table below, from R3 and from the project's rule
-check (railquietfilter design notes, section 5).
+The figures of the drawn cell are given in the table below, from the gm_cell configuration of R1
+and from the project's rule check, ``python3 -m measure.layout_rules build/gm_cell.gds`` on the
+same layout (railquietfilter design notes, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1149,34 +1281,34 @@ check (railquietfilter design notes, section 5).
    * - Figure
      - Value
    * - area
-     - 117.2 um by 140.2 um, 16,427 um²
+     - 117.2 um by 152.2 um, 17,833 um²
    * - wiring capacitance, C-only extraction
-     - 1,220 fF in all
+     - 1,322 fF in all
    * - kit DRC, KLayout deck
      - 0 errors
    * - LVS
-     - match
+     - 54 devices and 14 ports match
    * - LU.b, largest distance of an N+ point to a substrate tie
-     - 4.8 um (at most 20 um)
+     - 8.8 um (at most 20 um)
    * - wide-metal spacing, Metal5 beside plates over 10 um
      - 0.600 um (at least 0.6 um)
-   * - ``cell_g_error``, G of the extracted cell against its ideal-drain twin
-     - -0.33% worst over the corners
+   * - ``cell_g_error``, G of the extracted cell against its ideal-drain twin, input on VCM
+     - -0.306% worst over the corners (slow)
 
-The extracted wiring is 42 to 44 fF on the inputs, 64 to 69 fF on the outputs, 99 to 107 fF on
-the booster gates and 114 to 123 fF on the triode drains, most of it from the Metal5 spines and
-Metal4 tracks over the devices. The capacitor banks, the CMFB amplifiers, the bias, the replica
+Summed over every capacitor of R1's extracted netlist that touches the net, the wiring is 42 to
+44 fF on the inputs, 69 to 74 fF on the outputs, 100 to 109 fF on the booster gates and 117 to
+122 fF on the triode drains, most of it from the Metal5 spines and Metal4 tracks over the
+devices. The capacitor banks, the CMFB amplifiers, the bias, the replica
 and the buffers are not drawn yet, so the area of the whole IP is not known.
 
-Matching sets three figures of section 4. The differential output offset reaches 12.4 mV over 40
-samples against the project's 10 mV, with a standard deviation of 6.4 mV over the 20 samples of
-one range (R1). A triode device's current is about 2.3 V times its gm, so a 0.3% beta mismatch is
+Matching sets three figures of section 4. The differential output offset reaches 15.4 mV over 40
+samples against the project's 10 mV, with 10 of the 40 outside (R1). A triode device's current is about 2.3 V times its gm, so a 0.3% beta mismatch is
 already 7 mV at the input, and the sinks and the boosters add to it. Four times the area of the
 VSC devices, of the sinks, or of the sinks and boosters gave standard deviations of 7.1, 6.2 and
 5.6 mV on the schematic in earlier runs, and none was kept (railquietfilter design notes,
 section 3). The same cell mismatch turns the common mode of X, which follows AVDD, into a
-differential signal and sets the supply rejection (45.8 dB worst, R1). Under mismatch the HD3
-spreads from -90.5 to -68.9 dBc at typical, -79.2 to -62.3 dBc at slow and -87.6 to -69.7 dBc at
+differential signal and sets the supply rejection (47.7 dB worst, R1). Under mismatch the HD3
+spreads from -86.9 to -70.7 dBc at typical, -79.6 to -65.3 dBc at slow and -86.4 to -71.4 dBc at
 fast over 10 samples (R1, section 4.4).
 
 8. Use of the model
@@ -1210,7 +1342,8 @@ mismatch samples as well.
      - parameters fitted at fast
    * - build/model_figures/samples/spec/model_figures/tt_sample_1/railquietfilter_params.svh,
        up to tt_sample_5
-     - parameters fitted at tt with mismatch samples 1 to 5, from ``make model-figures``
+     - parameters fitted at tt with mismatch samples 1 to 5, from ``make model-figures`` (last run
+       as R2 on the earlier design)
 
 The run folder of the wanted corner goes on the include path, and the model is compiled with
 Icarus Verilog in SystemVerilog mode, for example:
@@ -1221,7 +1354,7 @@ Icarus Verilog in SystemVerilog mode, for example:
        -o system.vvp model/railquietfilter.sv system_tb.sv
 
 A parameter file is fitted at the process, supply (VDD_FIT) and temperature of one corner, so a
-system simulation at another corner must include that corner's file. The files of R2 hold
+system simulation at another corner must include that corner's file. The files of R1 hold
 AVDD of 3.3, 3.0 and 3.6 V for tt, slow and fast, and the model is not fitted at the temperature
 ends.
 
@@ -1285,7 +1418,7 @@ included.
 - The gain and level shift of the two source followers with their 2 pF sampling loads behind
   100 Ohm.
 
-The main fitted values of R2 at trim code 3 are given in the table below.
+The main fitted values of R1 at trim code 3 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1296,33 +1429,33 @@ The main fitted values of R2 at trim code 3 are given in the table below.
      - slow
      - fast
    * - G (uS)
-     - 8.26
-     - 10.95
-     - 6.13
+     - 7.91
+     - 10.46
+     - 5.88
    * - a3 (1/V²)
-     - -0.0019
-     - -0.0096
-     - -0.0028
+     - -0.0014
+     - -0.0043
+     - -0.0012
    * - cell lag (ns)
-     - 41.0
-     - 30.4
-     - 56.9
+     - 42.3
+     - 31.4
+     - 58.6
    * - C1, low range (pF)
-     - 20.33
-     - 22.24
-     - 18.42
+     - 19.50
+     - 21.33
+     - 17.67
    * - C2, low range (pF)
-     - 37.57
-     - 41.26
-     - 33.89
+     - 36.01
+     - 39.54
+     - 32.49
    * - C1, high range (pF)
-     - 4.75
-     - 5.12
-     - 4.39
+     - 4.58
+     - 4.93
+     - 4.23
    * - C2, high range (pF)
-     - 9.94
-     - 10.88
-     - 9.01
+     - 9.54
+     - 10.43
+     - 8.65
    * - buffer gain
      - 0.998
      - 0.998
@@ -1332,8 +1465,8 @@ The main fitted values of R2 at trim code 3 are given in the table below.
      - 0.913
      - 0.675
 
-Its accuracy against the transistors is given in section 4.5. The cutoff lies within 0.431 % at
-every corner and range, and the HD3 at 1 Vpp within 0.84 dB.
+Its accuracy against the transistors is given in section 4.5. The cutoff lies within 0.534 % at
+every corner and range (R1), and on the earlier design the HD3 at 1 Vpp lay within 0.84 dB (R2).
 
 8.4 What the model does not hold
 --------------------------------
@@ -1359,11 +1492,11 @@ transistors.
 9. What was run and what was not
 ================================
 
-R1 ran on the circuits that this datasheet describes, and its lock check passed. It ends in
-SIGNOFF OPEN, because every row that it misses is on the pending list. R2 is a ``signoff sim`` of
-the model bench alone and is not a sign-off, and R3 ends in SIGNOFF PASS. R6 is a ``signoff sim``
-of the hd3_csc bench alone, on the CSC-only twin with three R_c segments, and is not a sign-off. Each planted fault is
-applied to a copy of the project, and each was caught as the table below gives.
+R1 ran on the circuits that this datasheet describes, and its lock check passed. The filter's
+configuration ends in SIGNOFF OPEN, because every row that it misses is on the pending list, and
+the gm_cell configuration ends in SIGNOFF PASS. R2 to R5 ran outside CI on the earlier design and
+are not sign-offs. Each planted fault is applied to a copy of the project, and each was caught in
+R1 as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -1375,7 +1508,8 @@ applied to a copy of the project, and each was caught as the table below gives.
    * - CMFB compensation capacitor drawn at a quarter of its area
        (tests/faults/small_cmfb_compensation.patch)
      - R1
-     - ``cmfb_pm``, 40.8 degrees at fast in the low range against at least 55
+     - ``cmfb_pm``, 39.8 degrees at fast in the high range against at least 55, and every one of
+       the six runs under 55
    * - RANGE pin of the Y bank wired to AVSS in the core, so C2 keeps all four units in the high
        range (tests/faults/bank_wiring.patch)
      - R1
@@ -1383,20 +1517,21 @@ applied to a copy of the project, and each was caught as the table below gives.
        core but drive RANGE themselves, so the model keeps the intended C2 while the transistor
        filter's high range falls.
    * - substrate ties of the sinks moved 30 um aside (tests/faults/sinks_substrate_tie.patch)
-     - R3
-     - the kit's DRC, as LU.b
+     - R1, gm_cell
+     - the kit's DRC, as 18 LU.b violations
 
-In R1 the bank-wiring fault moves model_cutoff to 396.5 to 400.3 % at the three corners, because the
-transistor filter's high range falls to about a fifth of the model's.
+In R1 the bank-wiring fault moves model_cutoff to 395.25 to 399.71 % at the three corners, because
+the transistor filter's high range falls to about a fifth of the model's.
 
 The railquietfilter linearity records, sections 2 and 3, hold the long distortion records of
-``make linearity`` and ``make spectrum``, made through the model of R2 with transistor points at
-tt and at one mismatch sample in the low range. At 2 Vpp and 10 kHz the model's HD3 lies 0.4 dB
-from the transistors', and IM3 of the two-tone record within 3.4 dB. Model figures above 2.4 Vpp
-lie outside the range over which the cells are fitted.
-The crossing runs of each block's shortest bench at the corners of the specification's ranges are
-recorded in the railquietfilter design notes, section 4, repeated on the resized banks with all
-45 runs completed.
+``make linearity`` and ``make spectrum`` (run R4), made through the model of R2 with transistor
+points at tt and at one mismatch sample in the low range. Both were made on the earlier design and
+were not re-run on the present one. There the model's HD3 at 2 Vpp and 10 kHz lay 0.4 dB from the
+transistors', and IM3 of the two-tone record within 3.4 dB. Model figures above 2.4 Vpp lie outside
+the range over which the cells are fitted. The crossing runs of each block's shortest bench at the
+corners of the specification's ranges (``make crossings``, run R5) are recorded in the
+railquietfilter design notes, section 4. All 45 runs completed on the resized banks, before the
+sink units went to w 8u, and they were not re-run on the present design.
 
 The parts below were not run or are not built.
 
@@ -1409,17 +1544,19 @@ The parts below were not run or are not built.
 - Mismatch at the slow and fast corners for every row but ``hd3_mismatch``: the supply rejection,
   the output offset and common mode and the cell's a3 spread are sampled at typical only.
 - The model at the temperature ends, and its HD3 against the transistors above 2 Vpp.
+- ``make model-figures``, ``make mismatch``, ``make linearity``, ``make spectrum`` and
+  ``make crossings`` on the present design. Their figures in this datasheet (R2 to R5) are of the
+  earlier design.
 
-The hd3_csc, cmfb, vds_loop, startup and cell benches reach some of their operating points
-through ngspice's transient fallback, and so does one hd3 run (slow, mismatch sample 10), whose
-1.014 Vpp output and -80.7 dBc HD2 show the working state. The operating-point rows of the small-signal benches hold
-every common mode and control voltage in range, so a latched state would fail them. In the
-hd3_csc bench the fallback leaves the CSC-only twin in its latched state, which the transient
-leaves within about 60 us, so R6's HD3 figures hold. Its ac analysis around that state reads the
-twin's cutoff 15.4% high, so ``csc_only_cutoff`` is judged on the working state only once the bench
-has nodesets of the twin (railquietfilter design notes, section 3).
+Every bench of R1 reached its operating point by Newton from its nodesets, and only the power
+bench needed gmin stepping, at typical in both ranges. No run fell back to ngspice's transient
+operating point, so the CSC-only twin of the hd3_csc bench ran on its working state and
+``csc_only_cutoff`` is judged there (railquietfilter design notes, section 3). The operating-point
+rows of the small-signal benches hold every common mode and control voltage in range, so a
+latched state would fail them.
 
-The pending list, signoff/pending, stands as in the table below.
+The pending list, signoff/pending, holds the two items in the table below, with R1's figures.
+Its own text still gives those of the earlier design (4.70% and 12.4 mV with 6 outside).
 
 .. list-table::
    :header-rows: 1
@@ -1428,9 +1565,9 @@ The pending list, signoff/pending, stands as in the table below.
    * - Item
      - Reason
    * - ``railquietfilter:spec:trim_step``
-     - 4.70% from code 0 to code 1 at typical after three recorded attempts. Additive binary legs
+     - 4.72% from code 0 to code 1 at typical after three recorded attempts. Additive binary legs
        make the lowest code's step the largest, and a 12% span both ways in seven steps needs
        steps within 3.85 to 4.0% at every code.
    * - ``railquietfilter:spec:output_offset_mismatch``
-     - 12.4 mV worst of 40 samples (6 outside) against 10 after three recorded attempts. The
+     - 15.4 mV worst of 40 samples (10 outside) against 10 after three recorded attempts. The
        triode conversion devices, the boosters and the sinks share the offset.

@@ -52,12 +52,10 @@ generates the nodesets of the filter benches from their operating points at typi
 
 ## 2. Results
 
-Every transistor figure below is from one full `signoff run signoff/railquietfilter.toml` of the
-committed circuits, as `.ci/run` ran it on a clean clone (run R1), at the corners that each row
-names, and the worst corner is given. The model's figures are from `signoff sim signoff/railquietfilter.toml model` of the same
-sources (run R2), which runs the same model bench as R1 and gave the same figures. The hd3_csc
-figures are from `signoff sim signoff/railquietfilter.toml hd3_csc --corner tt` (run R6), made
-after the CSC-only twin went to the cell's three R_c segments. The corners run as typical (tt, 3.3 V,
+Every transistor figure below is from run R1, the clean `.ci/run` of this landing on a fresh
+clone, which runs `signoff run` on signoff/railquietfilter.toml and on signoff/gm_cell.toml, at
+the corners that each row names, and the worst corner is given. R1 holds every bench of the
+filter, the hd3_csc, trim and model benches included. The corners run as typical (tt, 3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and rows
 with both temperature ends take each corner at -40 C and 105 C as well. The filter runs with the
 extracted gm_cell (C-only, from layout/gm_cell.tcl) and every other block on its schematic, except
@@ -68,36 +66,42 @@ the table below.
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | hd3, 1 Vpp, 10 kHz, low range | at most -46 dBc | -75.1 dBc | R1, extracted cell, slow (tt -80.9, fast -80.7) | met |
-| hd3_gain_over_csc | at least 6 dB | 27.0 dB | R6 (`signoff sim` of hd3_csc), extracted cell, twin on three R_c segments, tt (R1 read 27.5 dB on the four-segment twin) | met |
+| hd3_gain_over_csc | at least 6 dB | 27.1 dB | R1, extracted cell, CSC-only twin on schematic, tt | met |
 | hd3_stretch | at most -55 dBc | -75.1 dBc | R1, extracted cell, slow | met |
-| supply_rejection, worst of 20 samples | at least 40 dB | 45.8 dB | R1, extracted cell, tt, high range | met |
-| supply_rejection_stretch | at least 50 dB | 45.8 dB | R1, extracted cell, tt, high range | missed (stretch) |
-| cutoff_low | 42.5 to 57.5 kHz | 49.8 kHz | R1, extracted cell, tt | met |
-| cutoff_high | 170 to 230 kHz | 199.2 kHz | R1, extracted cell, tt | met |
-| cutoff_low_spread | no limit | 35.5 to 68.4 kHz | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
-| cutoff_high_spread | no limit | 141.8 to 274.4 kHz | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
-| passband_gain | -1 to 0.5 dB | -0.047 dB | R1, extracted cell, tt, both ranges | met |
-| noise, 1 kHz to cutoff | at most 150 uVrms | 125.6 uVrms | R1, schematic, slow at 105 C | met |
+| supply_rejection, worst of 20 samples | at least 40 dB | 47.7 dB | R1, extracted cell, tt, high range, sample 11 | met |
+| supply_rejection_stretch | at least 50 dB | 47.7 dB | R1, extracted cell, tt, high range, sample 11 | missed (stretch) |
+| cutoff_low | 42.5 to 57.5 kHz | 49.7 kHz | R1, extracted cell, tt | met |
+| cutoff_high | 170 to 230 kHz | 198.7 kHz | R1, extracted cell, tt | met |
+| cutoff_low_spread | no limit | 35.6 to 68.3 kHz | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
+| cutoff_high_spread | no limit | 141.8 to 273.8 kHz | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
+| passband_gain | -1 to 0.5 dB | -0.051 dB | R1, extracted cell, tt, both ranges | met |
+| noise, 1 kHz to cutoff | at most 150 uVrms | 127.4 uVrms | R1, schematic, slow at 105 C | met |
 | power | at most 2.4 mW | 1.98 mW | R1, extracted cell, tt, both ranges | met |
-| cmfb_pm | at least 55 deg | 60.7 deg | R1, extracted cell, fast, high range | met |
-| vds_loop_pm | at least 55 deg | 61.0 deg | R1, schematic core, slow (CSC booster loop) | met |
-| startup | at most 100 us | 18.7 us | R1, extracted cell, slow | met |
-| function, 10 kHz gain after start-up | -1.5 to 0.5 dB | -0.053 to -0.016 dB | R1, extracted cell, slow to fast | met |
-| model_cutoff, both ranges | at most 5 % | 0.43 % (tt 0.18, slow 0.39, fast 0.43) | R2, model against the extracted-cell filter | met |
+| cmfb_pm | at least 55 deg | 58.6 deg | R1, extracted cell, fast, high range | met |
+| vds_loop_pm | at least 55 deg | 60.6 deg | R1, schematic core, slow (CSC booster loop) | met |
+| startup | at most 100 us | 20.3 us | R1, extracted cell, slow, high range | met |
+| function, 10 kHz gain after start-up | -1.5 to 0.5 dB | -0.057 to -0.021 dB | R1, extracted cell, slow to fast | met |
+| model_cutoff, both ranges | at most 5 % | 0.534 % (tt 0.255, slow 0.534, fast 0.440) | R1, model against the extracted-cell filter | met |
 
 The project's own rows in signoff/railquietfilter.toml hold the design review's checks, and
 their worst figures are in the table below. The model's HD3 and supply rejection have no limit and
-are taken outside CI by `make model-figures` (design notes, section 6).
+are taken outside CI by `make model-figures`. Their figures are in the design notes, section 6,
+from run R2, made on the earlier design before the sink units went to w 8u, and `make
+model-figures` has not been run on the present design.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| passband_peaking, both ranges, both temperature ends | at most 0.1 dB | 0.032 dB | R1, extracted cell, fast at -40 C, low range (high range 0.008 dB) | met |
-| hd3_temperature_ends | at most -46 dBc | -66.1 dBc | R1, extracted cell, slow at 105 C | met |
-| csc_only_cutoff, CSC-only filter's cutoff against the filter's | -2 to 2 % | 15.4 % with the twin latched in the operating point, +0.25 % on its working state | R6, twin on schematic, tt (design notes, section 3) | missed until the bench has nodesets of the twin |
-| hd3_mismatch, 10 samples at each corner | at most -46 dBc | -62.3 dBc | R1, extracted cell, slow, sample 10 (tt -68.9, fast -69.7) | met |
-| cell_a3_mean and cell_a3_sigma, 10 samples | no limit | -0.0016 and 0.0014 /V² (nominal -0.00104) | R1, extracted cell, tt | measured |
-| hd3_2vpp, 2 Vpp | at most -50 dBc | -57.3 dBc | R1, extracted cell, slow (tt -62.9, fast -64.1) | met |
-| hd3_swing, 3 Vpp | no limit | -37.4 dBc | R1, extracted cell, slow (tt -46.0, fast -49.5) | measured |
+| passband_peaking, both ranges, both temperature ends | at most 0.1 dB | 0.031 dB | R1, extracted cell, fast at -40 C, low range (high range 0.0085 dB) | met |
+| hd3_temperature_ends | at most -46 dBc | -75.1 dBc | R1, extracted cell, slow at -40 C | met |
+| csc_only_cutoff, CSC-only filter's cutoff against the filter's | -2 to 2 % | 0.36 % | R1, twin on schematic, tt | met |
+| hd3_mismatch, 10 samples at each corner | at most -46 dBc | -65.3 dBc | R1, extracted cell, slow, sample 10 (tt -70.7, fast -71.4) | met |
+| cell_a3_mean and cell_a3_sigma, 10 samples | no limit | -0.0014 and 0.0011 /V² | R1, extracted cell, tt | measured |
+| hd3_2vpp, 2 Vpp | at most -50 dBc | -57.3 dBc | R1, extracted cell, slow (tt -63.0, fast -64.1) | met |
+| hd3_2vpp_temperature_ends, 2 Vpp | at most -50 dBc | -53.6 dBc | R1, extracted cell, slow at 105 C (tt -58.7 at -40 C, fast -57.5 at -40 C) | met |
+| hd3_swing, 3 Vpp | no limit | -37.6 dBc | R1, extracted cell, slow (tt -46.1, fast -49.6) | measured |
+| hd3_swing_temperature_ends, 3 Vpp | no limit | -28.5 dBc | R1, extracted cell, slow at 105 C (tt -37.8, fast -37.1, both at -40 C) | measured |
+| y_cm_2vpp, Y common mode at 2 Vpp, both temperature ends | no limit | 0.918 to 1.858 V | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
+| output_cm_2vpp, output common mode at 2 Vpp, both temperature ends | no limit | 1.703 to 2.658 V | R1, extracted cell, slow at 105 C to fast at -40 C | measured |
 | prestudy_vsc_a3_sign | +1 | +1 | R1, schematic, every corner at -40 C and 105 C | met |
 | prestudy_csc_a3_sign | -1 | -1 | R1, schematic, every corner at -40 C and 105 C | met |
 | prestudy_sign_change_margin | at least 1.15 | 1.22 | R1, schematic, fast at -40 C | met |
@@ -107,34 +111,47 @@ are taken outside CI by `make model-figures` (design notes, section 6).
 | cell_csc_current_bias | at most 5 % | 1.44 % | R1, extracted cell, slow at -40 C | met |
 | cell_s_headroom | at least 0.15 V | 0.21 V | R1, extracted cell, slow at -40 C, input common mode +0.1 V | met |
 | cmfb_step_settle | at most 10 us | 8.7 us | R1, extracted cell, slow | met |
-| cmfb_step_undershoot | at most 20 % | 0.10 % | R1, extracted cell, slow | met |
-| startup_wrong_state | at most 100 us | 48.9 us | R1, extracted cell, slow | met |
+| cmfb_step_undershoot | at most 20 % | 0.002 % | R1, extracted cell, fast | met |
+| startup_wrong_state | at most 100 us | 49.7 us | R1, extracted cell, slow | met |
+| vds_loop_step_pm, closed replica loop after a 1 mV reference step | at least 55 deg | 64.0 deg | R1, schematic core, fast | met |
 | trim_code | 0 | 0 (code 3) | R1, extracted cell, tt | met |
 | trim_span | at least 12 % | 12.4 % | R1, extracted cell, tt | met |
-| trim_step | at most 4 % | 4.70 % | R1, extracted cell, tt, code 0 to 1 | missed, pending |
+| trim_step | at most 4 % | 4.72 % | R1, extracted cell, tt, code 0 to 1 | missed, pending |
 | output_cm_mismatch, 20 samples | -50 to 50 mV | 4.5 mV | R1, extracted cell, tt | met |
-| output_offset_mismatch, 20 samples | -10 to 10 mV | 12.4 mV | R1, extracted cell, tt | missed, pending |
-| op rows, X and Y common mode less VCM | -50 to 50 mV | 28.7 mV | R1, extracted cell, cmfb bench, slow (0.5 mV in the ac, supply and noise benches) | met |
-| op rows, CMFB control voltages | 0.6 to 1.6 V | 1.03 to 1.23 V | R1, extracted cell, every corner | met |
+| output_offset_mismatch, 20 samples | -10 to 10 mV | 15.4 mV (10 of 40 outside) | R1, extracted cell, tt, low range, sample 16 | missed, pending |
+| op rows, X and Y common mode less VCM | -50 to 50 mV | 0.44 mV | R1, extracted cell, slow (ac, supply, noise and cmfb benches) | met |
+| op rows, CMFB control voltages | 0.6 to 1.6 V | 0.86 to 1.07 V | R1, extracted cell, fast to slow | met |
 | op rows, Vds_v of the replica and the cell | 250 to 420 mV | 287 to 337 mV | R1, fast to slow | met |
-| noise shares, slow at 105 C | no limit | VSC 52.0 %, boosters 14.3 %, booster loads 12.7 % | R1, schematic | measured |
+| noise shares, slow at 105 C | no limit | VSC 50.5 %, boosters 13.9 %, booster loads 12.6 % | R1, schematic | measured |
 
-The drawn gm_cell has its own configuration, signoff/gm_cell.toml, of kind analog: zero DRC
-errors in the kit's deck, an LVS match, 16,427 um² of area, 1,220 fF of extracted wiring, and
-its G within -0.33 % of the ideal-drain twin at every corner (cell_g_error, extracted). It ends in
-SIGNOFF PASS. The project's own rule check gives 4.8 um as the largest distance of an N+ point to
-a substrate tie (LU.b, at most 20 um) and no wide-metal spacing under its limit.
+The usable swing, the largest of 1, 2 and 3 Vpp with HD3 at most -50 dBc, is at least 2 Vpp at
+every corner and both temperature ends, with 3.6 dB of margin at slow, 105 C, and only typical at
+105 C holds 3 Vpp (-51.7 dBc), so the filter is specified for 2 Vpp. At 2 Vpp the outputs sit between 1.703 and 2.658 V, and X and Y
+between 0.918 and 1.858 V (datasheet, section 4.6).
+
+The drawn gm_cell has its own configuration, signoff/gm_cell.toml, of kind analog. In R1 it
+gave zero DRC errors in the kit's deck, an LVS match of 54 devices and 14 ports, 17,833 um² of
+area (117.2 um by 152.2 um, with the sink units at w 8u), 1,322 fF of extracted wiring, and its G
+within -0.306 % of the ideal-drain twin at every corner (cell_g_error, extracted, slow), and it
+ends in SIGNOFF PASS. The project's own rule check (`python3 -m measure.layout_rules
+build/gm_cell.gds` after `make layout`, on the same layout) gives 8.8 um as the largest distance
+of an N+ point to a substrate tie (LU.b, at most 20 um) and 0.600 um of Metal5 beside plates over
+10 um (at least 0.6 um).
 
 The configurations apply three planted faults, each to a copy of the project: a CMFB compensation
 capacitor drawn at a quarter of its area (tests/faults/small_cmfb_compensation.patch), which the
-cmfb_pm row catches at 40.8 degrees, the RANGE pin of the Y bank wired to AVSS in the core
+cmfb_pm row catches at 39.8 degrees (fast, high range), the RANGE pin of the Y bank wired to AVSS in the core
 (tests/faults/bank_wiring.patch), which model_cutoff catches because the model is fitted from the
-blocks (396.5 to 400.3 % in R1), and the sinks' substrate ties moved 30 um aside
-(tests/faults/sinks_substrate_tie.patch), which the kit's DRC catches as LU.b. The filter's run
-ends in SIGNOFF OPEN: the two missed rows above are on signoff/pending with their reasons after
-three recorded attempts each. The pre-study, the noise budget, each failure met with its fix, the
+blocks (395.25 to 399.71 % in R1), and the sinks' substrate ties moved 30 um aside
+(tests/faults/sinks_substrate_tie.patch), which the kit's DRC catches as 18 LU.b violations. All
+three were caught in R1 (faults section of each configuration's report). The filter's run ends in
+SIGNOFF OPEN: the two missed rows above are on signoff/pending with their reasons after three
+recorded attempts each. The pending file's text still quotes the earlier design's figures (4.70 %
+and 12.4 mV). The pre-study, the noise budget, each failure met with its fix, the
 crossing runs and the model's fit are in doc/design_notes.rst, and doc/datasheet.rst is the IP's
-datasheet. doc/linearity.rst holds the long distortion records made through the model.
+datasheet. doc/linearity.rst holds the long distortion records made through the model. Those
+records, the crossing runs and the 100-sample mismatch distribution were made on the earlier
+design and have not been re-run on the present one.
 
 ## 3. Use
 
