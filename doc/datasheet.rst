@@ -1556,7 +1556,6 @@ rows of the small-signal benches hold every common mode and control voltage in r
 latched state would fail them.
 
 The pending list, signoff/pending, holds the two items in the table below, with R1's figures.
-Its own text still gives those of the earlier design (4.70% and 12.4 mV with 6 outside).
 
 .. list-table::
    :header-rows: 1

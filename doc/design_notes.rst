@@ -506,7 +506,8 @@ Output offset under mismatch
    (standard deviation 7.1 mV), four times the sink area (6.2 mV) and four times the sink and
    booster area (5.6 mV, worst 10.0 mV). No group dominates, the VSC length is held by its a3
    sign change, and four times the sink gate area would load the CMFB outputs past their margin,
-   so none is kept and the row stays on the pending list.
+   so none is kept and the row stays on the pending list. With the sinks at w 8u (section 7)
+   the worst of 40 samples reads 15.4 mV with 10 outside (full run of ``.ci/run``).
 
 Noise bench on the drawn filter
    The extracted netlist numbers its devices, so the noise shares of the drawn filter read as
@@ -1769,6 +1770,98 @@ present design. CI's 10 samples at each corner cover the present one.
 8. CI cost
 ==========
 
-.. ci cost begin
+``.ci/run`` on a clean clone of the landed sources with an empty HOME, beside the shared folder
+and alone on this 8-core machine, took 1,027 s of wall time (17 minutes 7 seconds) and 116.2
+CPU-minutes of user time, against 1,715 to 2,790 s and 204 to 337 CPU-minutes for the tree at
+dbbc16e on two hosts. The table below gives the minutes of simulation by bench from its run
+folders (``../shared/tools/bench_minutes.py build/signoff/railquietfilter``), an estimate from
+file times in which runs that shared the cores count their whole wall time, beside the figures of
+the review's run at dbbc16e. The minutes add up to more than the CPU time, since eight runs share
+the cores.
 
-.. ci cost end
+.. list-table:: Minutes of simulation by bench in one clean run of .ci/run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Runs and minutes at dbbc16e
+   * - hd3
+     - 57
+     - 29.5
+     - 45, 114
+   * - startup
+     - 6
+     - 17.4
+     - 6, 25
+   * - model
+     - 3
+     - 11.3
+     - 3 and 5 samples, 35
+   * - fault bank_wiring: model
+     - 3
+     - 9.9
+     - 3, 16
+   * - fault small_cmfb_compensation: cmfb
+     - 6
+     - 6.7
+     - 6, 31
+   * - supply
+     - 46
+     - 5.7
+     - 5
+   * - ac
+     - 58
+     - 5.5
+     - 5
+   * - cmfb
+     - 6
+     - 3.2
+     - 6, 22
+   * - cell
+     - 22
+     - 2.6
+     - 25, 37
+   * - prestudy
+     - 6
+     - 2.3
+     - under 3
+   * - hd3_csc
+     - 1
+     - 2.3
+     - 5
+   * - trim
+     - 1
+     - 2.1
+     - under 3
+   * - power
+     - 2
+     - 1.2
+     - under 3
+   * - vds_loop
+     - 3
+     - 1.1
+     - 3, 12
+   * - noise
+     - 4
+     - 0.4
+     - under 3
+   * - total
+     - 224
+     - 101.2
+     - 313
+
+The cost came down by four levers, none of which drops a row with a limit, a corner, a temperature
+end or a sample. Newton now reaches every operating point (section 3), which took 1 to 3 minutes
+of transient stepping off each run of the cell, cmfb, startup, hd3_csc and vds_loop benches. The
+hd3 bench runs 300 us with only its outputs and common modes saved (0.2 us steps, two periods
+after 100 us of settling), where it ran 800 us with every node saved. On the same circuit at
+typical its HD3 moved by 0.001 dB (-78.517 to -78.518 dBc), a tenth of its margin being 3.3 dB,
+and one run took 17 s against 79 s. The startup bench runs 280, 130 and 130 us in place of 500,
+200 and 200 us, and the cmfb step 25 us in place of 60 us, with figures unchanged to the printed
+digit at typical. The model's figures without a limit, with five mismatch samples of the whole
+model bench, moved to ``make model-figures``. The hd3 rows grew from 45 to 57 runs, as 2 Vpp and
+3 Vpp now run at both temperature ends of every corner, and still cost a quarter of the minutes
+they did. On a 2-core machine the same CPU time gives about an hour of wall time, inside CI's
+120 minutes with room for the tuned benches.
+

@@ -146,8 +146,7 @@ blocks (395.25 to 399.71 % in R1), and the sinks' substrate ties moved 30 um asi
 (tests/faults/sinks_substrate_tie.patch), which the kit's DRC catches as 18 LU.b violations. All
 three were caught in R1 (faults section of each configuration's report). The filter's run ends in
 SIGNOFF OPEN: the two missed rows above are on signoff/pending with their reasons after three
-recorded attempts each. The pending file's text still quotes the earlier design's figures (4.70 %
-and 12.4 mV). The pre-study, the noise budget, each failure met with its fix, the
+recorded attempts each. The pre-study, the noise budget, each failure met with its fix, the
 crossing runs and the model's fit are in doc/design_notes.rst, and doc/datasheet.rst is the IP's
 datasheet. doc/linearity.rst holds the long distortion records made through the model. Those
 records, the crossing runs and the 100-sample mismatch distribution were made on the earlier
