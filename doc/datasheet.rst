@@ -1070,8 +1070,8 @@ runs gave the same figures there.
      - 2 Vpp
 
 2 Vpp holds at every corner and both temperature ends. The least margin to -50 dBc is 3.6 dB, at
-slow, 105 C, where X and Y sit lowest (0.918 V) and the sinks of GI come nearest the edge of
-saturation (railquietfilter design notes, section 7). Everywhere else 2 Vpp keeps at least 7.3 dB
+slow, 105 C, where X and Y sit lowest (0.918 V) and the VSC boosters of GIN and GFB and the sinks
+of GI come nearest the edges of their regions (railquietfilter design notes, section 7). Everywhere else 2 Vpp keeps at least 7.3 dB
 (slow, -40 C). Only typical at 105 C also holds 3 Vpp, at -51.7 dBc. At slow, 105 C the 3 Vpp drive
 gives only 2.860 Vpp at the output, and HD3 there is -28.5 dBc. The filter is therefore specified
 for a usable swing of 2 Vpp, which holds at every corner and temperature end.
