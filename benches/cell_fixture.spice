@@ -10,7 +10,7 @@ vavdd AVDD 0 {vdd}
 
 * bias and Vds references as in the filter
 xbias    AVDD 0 IBIAS VCM IREP VBP VBSF bias
-xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN vds_replica
+xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN AVDD 0 AVDD vds_replica
 ibias IBIAS 0 10u
 rbias IBIAS 0 100meg
 vtrim2 trim2set 0 {trim2 * vdd}

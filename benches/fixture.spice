@@ -11,12 +11,22 @@
 
 
 
+* logic supply of the microcontroller's core
+vdvdd dvddset 0 {dvdd}
+rdvdd dvddset DVDD 0.5
+
+* the controller's RTL, compiled by make
+.model tune_rtl d_cosim (simulation = "ivlng" sim_args = ["$ROOT/build/tune_ctrl"])
+
 * bias current pulled from the pin
 ibias IBIAS 0 10u
 rbias IBIAS 0 100meg
 
 * static controls through 1 kOhm
-vrange rangeset 0 {range_sel * vdd}
+* A bench that switches RANGE during a run sets range_switch and range_after.
+.param range_switch = 1
+.param range_after  = {range_sel}
+vrange rangeset 0 pwl(0 {range_sel * vdd} {range_switch} {range_sel * vdd} {range_switch + 10n} {range_after * vdd})
 rrange rangeset RANGE 1k
 vtrim2 trim2set 0 {trim2 * vdd}
 rtrim2 trim2set TRIM2 1k

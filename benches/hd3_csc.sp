@@ -3,13 +3,15 @@
 * hd3_csc.sp  filter against its CSC-only twin at equal gm
 * ==========================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/static_mode.spice
 .include $ROOT/cells/filter_core_csc.spice
-xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
+xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter
 
 * twin: the same biquad with gm_cell_csc cells, its own bias pin and loads,
 * on the same supply and control pins
 xtwin AVDD 0 TINP TINN TOUTP TOUTN TVCM TIBIAS RANGE TRIM2 TRIM1 TRIM0
-+ TCMX TCMX TCMY TCMY filter_core_csc
++ TCMX TCMX TCMY TCMY DVDD 0 0 0 0 DVDD 0 tclklost filter_core_csc
 itbias TIBIAS 0 10u
 rtbias TIBIAS 0 100meg
 rtloadp TOUTP tsamplep 100

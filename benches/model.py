@@ -24,6 +24,7 @@ DIRECTORY = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+DVDD = float(os.environ["SIGNOFF_DVDD"])
 MISMATCH = "_mismatch" in open(HEADER).read()
 
 # one ngspice or vvp thread a run, four runs at a time unless MODEL_WORKERS says
@@ -93,7 +94,7 @@ rtrim0 trim0set TRIM0 1k
 
 * bias and Vds references
 xbias    AVDD 0 IBIAS VCM IREP VBP VBSF bias
-xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN vds_replica
+xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN AVDD 0 AVDD vds_replica
 
 * neighbours held at VCM, and a sink gate at its balance current
 ehold HOLD 0 VCM 0 1
@@ -289,6 +290,7 @@ def filter_deck(title, bench, range_value, renames):
     return f"""* {title}
 .include {HEADER}
 .param vdd = {VDD}
+.param dvdd = {DVDD}
 .include {NETLIST}
 {body}
 .param vdd = {VDD}

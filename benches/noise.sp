@@ -3,12 +3,14 @@
 * noise.sp  differential output noise from 1 kHz to the cutoff
 * ==========================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/static_mode.spice
 .include $ROOT/benches/filter_schematic.spice
 
 * The specification takes noise on the schematic, and only schematic device
 * names show which group makes the noise, so the filter runs on schematic
 * cells here even where gm_cell is extracted.
-xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter_sch
+xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter_sch
 
 * The two-integrator loop has a latched common-mode solution as well, so every
 * node is started near the working operating point, from which Newton

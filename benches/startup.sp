@@ -3,7 +3,9 @@
 * startup.sp  settling from the supply ramp and wrong states
 * ==========================================================================
 .include $ROOT/benches/fixture.spice
-xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
+.include $ROOT/benches/static_mode.spice
+xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter
 
 * The run starts at zero supply, where Newton converges without nodesets
 * and no latched state exists yet.

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
-from measure.deck import committed_code, printed_value, run_deck  # noqa: E402
+from measure.deck import committed_code, inline_includes, printed_value, run_deck  # noqa: E402
 from measure.response import cutoff  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -27,8 +27,7 @@ def run(name, text):
 
 
 def fixture():
-    text = open(os.path.join(ROOT, "benches", "fixture.spice")).read()
-    return text.replace("$ROOT", ROOT)
+    return inline_includes(".include $ROOT/benches/fixture.spice\n.include $ROOT/benches/static_mode.spice\n", ROOT)
 
 
 def cutoff_at(code):
@@ -37,12 +36,14 @@ def cutoff_at(code):
     run(name, f"""* trim search, code {code}
 .include {HEADER}
 .param vdd = {os.environ['SIGNOFF_VDD']}
+.param dvdd = {os.environ['SIGNOFF_DVDD']}
 .include {NETLIST}
 {fixture()}
 .param trim2 = {code >> 2 & 1}
 .param trim1 = {code >> 1 & 1}
 .param trim0 = {code & 1}
-xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 railquietfilter
+xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter
 vavdd avddset 0 {{vdd}}
 ravdd avddset AVDD 0.5
 vinp drivep VCM dc 0 ac 0.5

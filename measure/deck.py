@@ -52,8 +52,30 @@ def printed_value(text, name, source):
         raise MeasureError(f"{source}: {name} printed as {found.group(1)}, not a number") from None
 
 
+def inline_includes(text, root, depth=0):
+    """text with $ROOT filled in and every .include of a file under root replaced by its text.
+
+    ngspice reads an included file as it is, so a $ROOT inside it (the
+    controller's compiled RTL, say) would stay unfilled.
+    """
+    if depth > 8:
+        raise MeasureError("includes nest more than eight deep")
+    lines = []
+    for line in text.replace("$ROOT", root).split("\n"):
+        found = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if found and os.path.abspath(found.group(1)).startswith(os.path.abspath(root) + os.sep):
+            path = found.group(1)
+            if not os.path.isfile(path):
+                raise MeasureError(f"{path}: no such file")
+            with open(path) as handle:
+                lines.append(inline_includes(handle.read(), root, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def bench_body(root, bench, renames=None):
-    """benches/bench without its title line and .end, with $ROOT filled in.
+    """benches/bench without its title line and .end, with $ROOT filled in and its includes inlined.
 
     renames maps each output table that the bench writes to a new name; each
     must occur exactly once, like the .end.
@@ -62,7 +84,7 @@ def bench_body(root, bench, renames=None):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
-        body = handle.read().split("\n", 1)[-1].replace("$ROOT", root)
+        body = inline_includes(handle.read().split("\n", 1)[-1], root)
     body, ends = re.subn(r"^\.end\s*$", "", body, flags=re.MULTILINE)
     if ends != 1:
         raise MeasureError(f"benches/{bench}: {ends} .end lines, one expected")

@@ -1,0 +1,24 @@
+* ==========================================================================
+* tuned_mode.spice  logic pins and clock of the tuned mode
+* ==========================================================================
+* TCLK is the microcontroller's 8 MHz clock with 2 ns edges, stopped and
+* started by the bench's tclk_gate. At tclk_step_at, a whole number of
+* periods, a second clock of period tclk_period_after takes over while the
+* first is low. Every input is a real source, so their corners set the time
+* steps, and the product only shapes the running clock.
+.param tclk_period       = 125n
+.param tclk_step_at      = 1
+.param tclk_period_after = {tclk_period}
+vclock  clockraw  0 pulse(0 {dvdd} 0 2n 2n {tclk_period / 2 - 2n} {tclk_period})
+vclock2 clockraw2 0 pulse(0 {dvdd} {tclk_step_at} 2n 2n {tclk_period_after / 2 - 2n} {tclk_period_after})
+vclocksel clockafter 0 pwl(0 0 {tclk_step_at - 10n} 0 {tclk_step_at - 9n} 1)
+bclock tclkset 0 v = v(tclk_gate) * (v(clockraw) * (1 - v(clockafter)) + v(clockraw2) * v(clockafter))
+rtclk  tclkset TCLK 100
+
+* READY into a standard-cell input
+cready READY 0 5f
+
+* start value of the loop, by corner and temperature end, for benches that
+* begin at lock
+.include $ROOT/benches/tuned_start.spice
+bstart vtune_start 0 v = temper > 60 ? {start_hot} : temper < -10 ? {start_cold} : {start_room}
