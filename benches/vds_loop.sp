@@ -18,10 +18,10 @@
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
 
-* bias, and the replica with its loops opened at ports
+* bias, and the replica in the static mode with its loops opened at ports
 xbias    AVDD 0 IBIAS VCM IREP VBP VBSF bias
 xreplica AVDD 0 VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
-+ rdrain rfvf rrsense rfvfg vds_replica_core
++ AVDD 0 AVDD rdrain rfvf rrsense rfvfg vds_replica_core
 ibias IBIAS 0 10u
 rbias IBIAS 0 100meg
 vtrim2 trim2set 0 {trim2 * vdd}

@@ -3,9 +3,9 @@
 * ==========================================================================
 
 .subckt vds_replica AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC
-+ VBNC VBTAIL VBLD VBN
++ VBNC VBTAIL VBLD VBN VTUNE EN ENB
 xcore AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
-+ drain fvf drain fvf vds_replica_core
++ VTUNE EN ENB drain fvf drain fvf vds_replica_core
 .ends vds_replica
 
 * --------------------------------------------------------------------------
@@ -15,17 +15,25 @@ xcore AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC VBNC VBTAIL VBLD VBN
 * booster line follower (FVFG on FVF). The vds_loop bench opens them.
 
 .subckt vds_replica_core AVDD AVSS VCM IREP TRIM2 TRIM1 TRIM0 VDREF VSBV IREFC
-+ VBNC VBTAIL VBLD VBN DRAIN FVF RSENSE FVFG
++ VBNC VBTAIL VBLD VBN VTUNE EN ENB DRAIN FVF RSENSE FVFG
 
 * --------------------------------------------------------------------------
-* trim inverters
+* trim gates
 * --------------------------------------------------------------------------
+* NAND2 with ENB in place of the trim inverters, so every leg switch is
+* off in the tuned mode
 xm_inv0p  TRIM0B TRIM0  AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_inv0n  TRIM0B TRIM0  AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv0e  TRIM0B ENB    AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
+xm_inv0n  TRIM0B TRIM0  TRIM0M AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv0m  TRIM0M ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
 xm_inv1p  TRIM1B TRIM1  AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_inv1n  TRIM1B TRIM1  AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv1e  TRIM1B ENB    AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
+xm_inv1n  TRIM1B TRIM1  TRIM1M AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv1m  TRIM1M ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
 xm_inv2p  TRIM2B TRIM2  AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_inv2n  TRIM2B TRIM2  AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv2e  TRIM2B ENB    AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
+xm_inv2n  TRIM2B TRIM2  TRIM2M AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_inv2m  TRIM2M ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
 
 * --------------------------------------------------------------------------
 * trimmed current
@@ -33,7 +41,7 @@ xm_inv2n  TRIM2B TRIM2  AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
 * Every finger is w 1u l 8u and carries 0.08 uA, so 125 fingers take the
 * 10 uA from IREP and a code adds 0.16 uA per step to the 44-finger base.
 xm_irep   IREP   IREP   AVDD   AVDD   sg13_hv_pmos w=125u l=8u    ng=125 $ 10 uA in
-xm_base   TSUM   IREP   AVDD   AVDD   sg13_hv_pmos w=44u  l=8u    ng=44  $ 3.52 uA
+xm_base   TSUM   BASEG  AVDD   AVDD   sg13_hv_pmos w=44u  l=8u    ng=44  $ 3.52 uA
 xm_leg0   LEG0   IREP   AVDD   AVDD   sg13_hv_pmos w=2u   l=8u    ng=2   $ 0.16 uA
 xm_leg1   LEG1   IREP   AVDD   AVDD   sg13_hv_pmos w=4u   l=8u    ng=4   $ 0.32 uA
 xm_leg2   LEG2   IREP   AVDD   AVDD   sg13_hv_pmos w=8u   l=8u    ng=8   $ 0.64 uA
@@ -41,9 +49,33 @@ xm_sw0    TSUM   TRIM0B LEG0   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
 xm_sw1    TSUM   TRIM1B LEG1   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
 xm_sw2    TSUM   TRIM2B LEG2   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
 
+* The base's gate leaves IREP for AVDD in the tuned mode. The switches sit
+* in its gate line, which carries no current, so the static base current is
+* unchanged.
+xm_basen  BASEG  ENB    IREP   AVSS   sg13_hv_nmos w=2u   l=0.45u ng=1   $ gate line
+xm_basep  BASEG  EN     IREP   AVDD   sg13_hv_pmos w=2u   l=0.45u ng=1   $ gate line
+xm_baseu  BASEG  ENB    AVDD   AVDD   sg13_hv_pmos w=1u   l=0.45u ng=1
+
 * The common cascode on VCM holds the leg drains about 0.75 V below AVDD,
 * close to the input diode, to avoid a 2.5% length-modulation error.
 xm_tcasc  VBNC   VCM    TSUM   TSUM   sg13_hv_pmos w=2u   l=2u    ng=1
+
+* --------------------------------------------------------------------------
+* tuned current
+* --------------------------------------------------------------------------
+* In the tuned mode VTUNE sets the whole current in place of the base and
+* the legs, and VTUNE falling raises it. Its drain goes to VBNC below the
+* common cascode, because TSUM sits only 0.75 V below AVDD: with its gate
+* near AVDD - 1.9 V the device would be deep in triode there and could not
+* reach 1.6 times the committed current. The gate is pulled to AVDD in the
+* static mode.
+xm_tunen  TUNEG  EN     VTUNE  AVSS   sg13_hv_nmos w=2u   l=0.45u ng=1   $ gate line
+xm_tunep  TUNEG  ENB    VTUNE  AVDD   sg13_hv_pmos w=2u   l=0.45u ng=1   $ gate line
+xm_tuneu  TUNEG  EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.45u ng=1
+xr_tune1  AVDD   TDEG1  AVSS          rppd         w=1u   l=72.5u          $ 56 kOhm total
+xr_tune2  TDEG1  TDEG2  AVSS          rppd         w=1u   l=72.5u
+xr_tune3  TDEG2  TSRC   AVSS          rppd         w=1u   l=72.5u
+xm_tune   VBNC   TUNEG  TSRC   AVDD   sg13_hv_pmos w=1u   l=3u    ng=1   $ 4.0 uA, 5 uA/V
 
 * --------------------------------------------------------------------------
 * VBNC and IREFC lines
@@ -143,5 +175,7 @@ cw_vbnc   VBNC   AVSS   50f                                              $ wire 
 cw_vbtail VBTAIL AVSS   50f                                              $ wire load estimate
 cw_vbld   VBLD   AVSS   50f                                              $ wire load estimate
 cw_vbn    VBN    AVSS   50f                                              $ wire load estimate
+cw_tuneg  TUNEG  AVSS   20f                                              $ wire load estimate
+cw_baseg  BASEG  AVSS   20f                                              $ wire load estimate
 
 .ends vds_replica_core

@@ -600,6 +600,33 @@ CMFB margin after the wider sinks
    lowers its gain above the compensation zero. A longer degeneration rppd (280u) alone gave
    55.5 degrees and was not kept.
 
+Tuned-mode routing net named as a port
+   In the first tune_sc the OR of BLANK and HOLD was a net named hold. ngspice reads names
+   without case, so it was the HOLD port itself, the dummy route never closed and the
+   tune_blocks_sc bench read 2.4 kOhm on it at typical. The internal nets were renamed, and the
+   dummy route reads 0.89 kOhm.
+
+Plate capacitance of C_R
+   With C_R's switches at w 6u (NMOS) and 3u (PMOS) in two fingers, the junction and channel
+   capacitance on each plate moved 0.50% more charge per period than C_R times VT at fast,
+   105 C (tune_blocks_sc). The switches and their dummies were halved, which gives 0.34% there
+   and at most 0.36% over the corners and temperature ends, with at most 1.48 kOhm per switch
+   and at least 15 time constants in each phase.
+
+Tuned current into TSUM
+   A degenerated PMOS with its gate on VTUNE and its drain on TSUM, which sits about 0.75 V below
+   AVDD, is in triode when VTUNE is near AVDD - 1.9 V. Its current stopped rising at 4.0 uA
+   and reached only 1.0 times the committed current at VTUNE 0.5 V lower (tune_blocks_replica,
+   typical). Its drain now goes to VBNC below the common cascode, where it stays in saturation.
+
+Bias block operating point in the block benches
+   The bias block alone does not converge in Newton from the default start, and after the
+   transient fallback of the first operating point the next one failed with timestep too
+   small. The tuned-mode block benches set a 1 TOhm rshunt on every node. Most of their
+   operating points then converge by gmin stepping, but the first two of tune_blocks_sc at
+   fast, 105 C and one point of the VTUNE sweep at typical still fall back to the transient
+   operating point. These benches have no nodesets yet.
+
 4. Crossing runs
 ================
 
