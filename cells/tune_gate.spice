@@ -9,7 +9,7 @@
 * line switches
 * --------------------------------------------------------------------------
 * The lines carry no DC current, so a switch adds no drop. The lines near
-* AVDD get the wider PMOS. Every switch is below 3 kOhm, so the largest
+* AVDD get the wider PMOS. Every switch is below 3.5 kOhm, so the largest
 * load, VBLD with about 0.4 pF of master gates, follows within about 1 ns,
 * far inside the loop's 10 kHz.
 xmtailn  MVBTAIL  EN   VBTAIL  AVSS sg13_hv_nmos w=2u   l=0.45u ng=1

@@ -619,6 +619,16 @@ Tuned current into TSUM
    and reached only 1.0 times the committed current at VTUNE 0.5 V lower (tune_blocks_replica,
    typical). Its drain now goes to VBNC below the common cascode, where it stays in saturation.
 
+Tuned current range at 105 C
+   The tuned PMOS (w 1u, l 3u on 56 kOhm) gives 4.03 uA at VTUNE = AVDD - 1.9 V at typical,
+   27 C, and 0.44 to 1.68 times the committed 4.0 uA over VTUNE within 0.5 V of that point.
+   At 105 C the centre current falls to 3.75 uA (typical) and 3.30 uA (slow), and the upper
+   end reaches only 1.54 and 1.38 times 4.0 uA against 1.6 (tune_blocks_replica). With the
+   gate 1.9 V below AVDD the device runs near 0.9 V of overdrive, so 0.5 V of VTUNE moves
+   its current by at most about two. One segment of rppd with l 4u gave 1.56 at slow, 105 C,
+   but 4.46 uA at the typical centre, and was not kept. The miss is open. A VTUNE centre
+   nearer AVDD, or a wider VTUNE range at the hot end, would close it.
+
 Bias block operating point in the block benches
    The bias block alone does not converge in Newton from the default start, and after the
    transient fallback of the first operating point the next one failed with timestep too
