@@ -600,6 +600,43 @@ CMFB margin after the wider sinks
    lowers its gain above the compensation zero. A longer degeneration rppd (280u) alone gave
    55.5 degrees and was not kept.
 
+Tuned-mode routing net named as a port
+   In the first tune_sc the OR of BLANK and HOLD was a net named hold. ngspice reads names
+   without case, so it was the HOLD port itself, the dummy route never closed and the
+   tune_blocks_sc bench read 2.4 kOhm on it at typical. The internal nets were renamed, and the
+   dummy route reads 0.89 kOhm.
+
+Plate capacitance of C_R
+   With C_R's switches at w 6u (NMOS) and 3u (PMOS) in two fingers, the junction and channel
+   capacitance on each plate moved 0.50% more charge per period than C_R times VT at fast,
+   105 C (tune_blocks_sc). The switches and their dummies were halved, which gives 0.34% there
+   and at most 0.36% over the corners and temperature ends, with at most 1.48 kOhm per switch
+   and at least 15 time constants in each phase.
+
+Tuned current into TSUM
+   A degenerated PMOS with its gate on VTUNE and its drain on TSUM, which sits about 0.75 V below
+   AVDD, is in triode when VTUNE is near AVDD - 1.9 V. Its current stopped rising at 4.0 uA
+   and reached only 1.0 times the committed current at VTUNE 0.5 V lower (tune_blocks_replica,
+   typical). Its drain now goes to VBNC below the common cascode, where it stays in saturation.
+
+Tuned current range at 105 C
+   The tuned PMOS (w 1u, l 3u on 56 kOhm) gives 4.03 uA at VTUNE = AVDD - 1.9 V at typical,
+   27 C, and 0.44 to 1.68 times the committed 4.0 uA over VTUNE within 0.5 V of that point.
+   At 105 C the centre current falls to 3.75 uA (typical) and 3.30 uA (slow), and the upper
+   end reaches only 1.54 and 1.38 times 4.0 uA against 1.6 (tune_blocks_replica). With the
+   gate 1.9 V below AVDD the device runs near 0.9 V of overdrive, so 0.5 V of VTUNE moves
+   its current by at most about two. One segment of rppd with l 4u gave 1.56 at slow, 105 C,
+   but 4.46 uA at the typical centre, and was not kept. The miss is open. A VTUNE centre
+   nearer AVDD, or a wider VTUNE range at the hot end, would close it.
+
+Bias block operating point in the block benches
+   The bias block alone does not converge in Newton from the default start, and after the
+   transient fallback of the first operating point the next one failed with timestep too
+   small. The tuned-mode block benches set a 1 TOhm rshunt on every node. Most of their
+   operating points then converge by gmin stepping, but the first two of tune_blocks_sc at
+   fast, 105 C and one point of the VTUNE sweep at typical still fall back to the transient
+   operating point. These benches have no nodesets yet.
+
 4. Crossing runs
 ================
 
