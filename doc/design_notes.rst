@@ -600,6 +600,38 @@ CMFB margin after the wider sinks
    lowers its gain above the compensation zero. A longer degeneration rppd (280u) alone gave
    55.5 degrees and was not kept.
 
+tune_amp sinks in triode
+   The first cut of the tuned mode's integrator had its folding sinks at w 6u, l 4u and 8u
+   with 0.2 V across them, which left them in triode at 3 uA. The output conductance came from
+   the folding node and the DC gain was 55.7 dB at typical (``signoff sim
+   signoff/railquietfilter.toml tune_blocks_amp``). The sinks went to w 60u, l 8u in weak
+   inversion with 0.25 V across them, and the cascodes to l 8u, which gives 60.1 to 75.3 dB
+   from AVDD less 2.5 V to AVDD less 1.2 V at every corner and both temperature ends. The
+   lowest is the top of the range at fast, 105 C.
+
+tune_amp gm/C_INT and the ripple filter
+   The ripple filter's input (540 kOhm into 12 pF) is not light against C_INT at the loop's
+   frequencies, so below about 25 kHz the filter's 16 pF add to the 20 pF of C_INT. The bench
+   prints gm/C_INT at 200 kHz, where only C_INT integrates, and gm over the whole capacitance
+   at 1 kHz for the loop's design.
+
+tune_amp hold drift and power-down current at -40 C (open)
+   At -40 C the transient's starting point with EN low shows 1.3 to 2.6 uA of supply current
+   and VTUNE 0.9 to 2.8 mV off VCM, while 27 C and 105 C give under 0.5 nA and no error. In
+   the same runs VTUNE drifts by -1.2 to -2.1 mV in 1 ms of HOLD at -40 C, against at most
+   0.30 mV at 105 C. The cause is not found yet. Power-down current is specified at 27 C and the
+   hold drift at fast, 105 C, where both are met.
+
+vt_ref settling (open)
+   The first cut drives VTP and VTN with two-stage Miller amplifiers (2 uA input stage, 5 uA
+   class-A output stage, 0.2 pF and 5 kOhm compensation). When C_R is switched in, each output
+   steps by about 0.15 V, the input stage slews and the output rings, so VT at the end of PH1
+   is 10 to 120 mV off its DC value (target 0.3 mV). With 0.5 pF of compensation and 1 uA in
+   the input stage the error was 79 mV at typical. The output stage's gm at 5 uA puts its pole
+   below the loop's crossover with C_R behind 1.5 kOhm on each output. A fix needs an output
+   stage whose current rises with the step (class AB) within the 20 uA budget, and has not
+   been tried.
+
 4. Crossing runs
 ================
 
