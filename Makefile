@@ -9,7 +9,7 @@ MAIN_BENCHES := ac hd3 power startup cmfb model
 CORES   ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),2)
 RULE    := ==========================================================================
 
-.PHONY: all netlists csc-line sim model-figures test unit signoff prestudy crossings nodesets vds-loop-nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups margins clean FORCE
+.PHONY: all netlists csc-line sim logic model-figures test unit signoff prestudy crossings nodesets vds-loop-nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups margins clean FORCE
 
 all: netlists
 
@@ -52,7 +52,7 @@ cells/filter_core_csc.spice: cells/filter_core.spice FORCE
 # Every main bench runs at typical and prints its figures. A missed row is
 # printed and the next bench runs, and only a bench that could not run (a
 # crash, a row left unmeasured, a configuration error) fails the target.
-sim: netlists layout
+sim: netlists layout build/tune_ctrl
 	@mkdir -p build/sim; crashed=; \
 	for bench in $(MAIN_BENCHES); do \
 	    echo "$(RULE)"; echo "$$bench, tt"; \
@@ -66,6 +66,19 @@ sim: netlists layout
 	echo "missed rows:"; grep -h '^row .*, missed' $(MAIN_BENCHES:%=build/sim/%.log) || echo "none"; \
 	if [ -n "$$crashed" ]; then echo "could not run:$$crashed"; exit 1; fi; \
 	echo "every main bench ran"
+
+# tuned-mode controller, compiled for d_cosim
+build/tune_ctrl: rtl/tune_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o build/tune_ctrl rtl/tune_ctrl.sv
+
+build/tune_ctrl_tb: rtl/tune_ctrl.sv rtl/tune_ctrl_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o build/tune_ctrl_tb rtl/tune_ctrl.sv rtl/tune_ctrl_tb.sv
+
+# controller self-check in Icarus: phases, CHOP, BLANK, the READY count and its clears
+logic: build/tune_ctrl build/tune_ctrl_tb
+	vvp -n build/tune_ctrl_tb
 
 prestudy: netlists
 	signoff sim $(CONFIG) prestudy --corner tt
