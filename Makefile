@@ -52,7 +52,7 @@ cells/filter_core_csc.spice: cells/filter_core.spice FORCE
 # Every main bench runs at typical and prints its figures. A missed row is
 # printed and the next bench runs, and only a bench that could not run (a
 # crash, a row left unmeasured, a configuration error) fails the target.
-sim: netlists layout build/tune_ctrl
+sim: netlists layout build/tune_ctrl build/tune_ctrl_ready8
 	@mkdir -p build/sim; crashed=; \
 	for bench in $(MAIN_BENCHES); do \
 	    echo "$(RULE)"; echo "$$bench, tt"; \
@@ -72,12 +72,17 @@ build/tune_ctrl: rtl/tune_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o build/tune_ctrl rtl/tune_ctrl.sv
 
+# the same with an 8-period READY count, for the tune_logic bench at ready_count = 8
+build/tune_ctrl_ready8: rtl/tune_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -P tune_ctrl.READY_PERIODS=8 -o build/tune_ctrl_ready8 rtl/tune_ctrl.sv
+
 build/tune_ctrl_tb: rtl/tune_ctrl.sv rtl/tune_ctrl_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o build/tune_ctrl_tb rtl/tune_ctrl.sv rtl/tune_ctrl_tb.sv
 
 # controller self-check in Icarus: phases, CHOP, BLANK, the READY count and its clears
-logic: build/tune_ctrl build/tune_ctrl_tb
+logic: build/tune_ctrl build/tune_ctrl_ready8 build/tune_ctrl_tb
 	vvp -n build/tune_ctrl_tb
 
 prestudy: netlists

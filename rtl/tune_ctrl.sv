@@ -3,7 +3,9 @@
 // ==========================================================================
 `timescale 1ns / 1ps
 
-module tune_ctrl (
+module tune_ctrl #(
+    parameter int READY_PERIODS = 512
+) (
     input  logic TCLK,
     input  logic RSTN,
     input  logic TUNE,
@@ -17,8 +19,6 @@ module tune_ctrl (
     output logic EN,
     output logic READY
 );
-
-    localparam int READY_PERIODS = 512;
 
     // --------------------------------------------------------------------------
     // Input synchronisers

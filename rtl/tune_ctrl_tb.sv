@@ -74,9 +74,11 @@ module tune_ctrl_tb;
             fail({"outputs not cleared ", when});
     endtask
 
+    // $isunknown of this concatenation reads true for known values in
+    // Icarus 13, so the reduction XOR is compared with x in its place.
     task automatic count_x;
         if ((^{ph1, ph2, chop, blank, en, ready}) === 1'bx) begin
-            if (x_outputs == 0) $display("first unknown output at %0.1f ns: %b", $realtime, {ph1, ph2, chop, blank, en, ready});
+            if (x_outputs == 0) $display("first unknown output at %0.1f ns", $realtime);
             x_outputs = x_outputs + 1;
         end
     endtask
@@ -178,6 +180,12 @@ module tune_ctrl_tb;
         $display("failures = %0d", failures);
         if (failures != 0) $fatal(1, "tune_ctrl_tb: %0d failures", failures);
         $finish;
+    end
+
+    // a READY that never rises ends the run as a failure
+    initial begin
+        #(5 * READY_NS);
+        $fatal(1, "tune_ctrl_tb: time-out, READY never rose");
     end
 
     // X monitor on every clock edge after reset

@@ -58,12 +58,12 @@ class TuneCtrlSelfCheck(unittest.TestCase):
         self.assertGreater(figures(output)["overlaps"], 0)
 
     def test_short_ready_count_fails(self):
-        code, output = self.run_bench("READY_PERIODS = 512", "READY_PERIODS = 256")
+        code, output = self.run_bench("int READY_PERIODS = 512", "int READY_PERIODS = 256")
         self.assertNotEqual(code, 0)
         self.assertEqual(figures(output)["ready_periods"], 256)
 
     def test_late_ready_count_fails(self):
-        code, output = self.run_bench("READY_PERIODS = 512", "READY_PERIODS = 513")
+        code, output = self.run_bench("int READY_PERIODS = 512", "int READY_PERIODS = 513")
         self.assertNotEqual(code, 0)
 
     def test_ready_without_raw_clklost_fails(self):
@@ -79,6 +79,11 @@ class TuneCtrlSelfCheck(unittest.TestCase):
         code, output = self.run_bench("            chop_reg  <= 1'b0;\n            blank_reg <= 1'b1;\n            en_reg    <= 1'b0;\n        end else if",
                                       "            blank_reg <= 1'b1;\n            en_reg    <= 1'b0;\n        end else if")
         self.assertNotEqual(code, 0)
+
+    def test_ready_never_set_fails(self):
+        code, output = self.run_bench("ready_reg <= 1'b1;", "ready_reg <= 1'b0;")
+        self.assertNotEqual(code, 0)
+        self.assertIn("time-out", output)
 
     def test_missing_rtl_fails(self):
         code, output = self.run_bench(rtl=os.path.join(self.directory, "absent.sv"))
