@@ -600,6 +600,25 @@ CMFB margin after the wider sinks
    lowers its gain above the compensation zero. A longer degeneration rppd (280u) alone gave
    55.5 degrees and was not kept.
 
+Controller analysis run twice
+   The first tune_logic deck held a ``.tran`` line beside the ``tran`` of its control section,
+   so ngspice ran the analysis twice in batch mode. Icarus cannot start again inside d_cosim:
+   the second analysis printed "This VVP simulation has already run and can not be reused",
+   warned of mismatched input and output counts (6/0) and then hung until it was stopped. The
+   deck now runs its transient from the control section alone.
+
+One controller in each run
+   A second controller in the same run, built with a short READY count so that READY would rise
+   within the transient, failed the same way, because ivlng holds one Icarus simulation in each
+   ngspice process. The READY check is therefore a variant of the one deck: ``ready_count = 8``
+   selects through ``.if`` a build of tune_ctrl whose count is 8 periods, and the count of 512
+   periods is checked in Icarus by ``make logic``.
+
+Comparisons in a control section
+   In an ngspice control section ``>`` redirects the output of the line, so the first ``let``
+   that picked the worst level_up delay failed with a syntax error. The bench compares with
+   ``gt`` and ``le``.
+
 4. Crossing runs
 ================
 
@@ -1865,3 +1884,101 @@ model bench, moved to ``make model-figures``. The hd3 rows grew from 45 to 57 ru
 they did. On a 2-core machine the same CPU time gives about an hour of wall time, inside CI's
 120 minutes with room for the tuned benches.
 
+
+9. Tuned-mode logic blocks
+==========================
+
+tune_ctrl divides TCLK by 8 into PH1, PH2, CHOP, BLANK and EN, and level_up brings each of them
+to AVDD as a complementary pair. Each level_up output is one inversion of the latch node that
+its input pair pulls down first, so OUT and OUTB overlap high at every edge and are never both
+low. clk_watch charges a 26 um square cap_cmim with a tenth of a VBP unit (0.5 uA) and resets it with
+each PH1, and its HOLD reaches tune_ctrl as CLKLOST through level_down, whose AVDD-level input
+drives only hv NMOS gates.
+
+The figures below are from ``signoff sim signoff/railquietfilter.toml tune_logic`` on the
+schematic of every block, at each corner and at both temperature ends (``--at temp=-40,105``),
+with the controller's RTL in d_cosim. Gaps and delays are taken at half of AVDD on the 300 fF
+loads, and the trip time from the fall of the last PH1 before TCLK stops. No run log holds a
+d_cosim warning of mismatched port counts.
+
+.. list-table:: tune_logic at each corner and temperature end, schematic
+   :header-rows: 1
+
+   * - Corner
+     - PH1 to PH2 (ns)
+     - PH2 to PH1 (ns)
+     - level_up delay (ns)
+     - HOLD trip (us)
+     - HOLD release (ns)
+     - static AVDD current (nA)
+     - running AVDD current (uA)
+   * - tt, 27 C
+     - 123.2
+     - 122.5
+     - 2.02
+     - 2.72
+     - 15.9
+     - 0.010
+     - 8.86
+   * - tt, -40 C
+     - 123.9
+     - 122.9
+     - 1.72
+     - 2.68
+     - 13.3
+     - 0.001
+     - 8.85
+   * - tt, 105 C
+     - 123.2
+     - 123.1
+     - 2.41
+     - 2.75
+     - 19.4
+     - 0.84
+     - 8.90
+   * - slow, -40 C
+     - 123.8
+     - 123.3
+     - 2.38
+     - 2.79
+     - 16.6
+     - 0.000
+     - 8.01
+   * - slow, 105 C
+     - 122.8
+     - 122.2
+     - 3.21
+     - 2.83
+     - 24.0
+     - 0.22
+     - 8.05
+   * - fast, -40 C
+     - 123.6
+     - 123.7
+     - 1.38
+     - 2.54
+     - 11.1
+     - 0.045
+     - 9.73
+   * - fast, 105 C
+     - 123.6
+     - 123.7
+     - 1.94
+     - 2.63
+     - 16.0
+     - 3.84
+     - 9.81
+
+In every run the PH1 period is 999.3 to 1001 ns, the CHOP period 1999 to 2000 ns and BLANK
+374.3 to 377.6 ns after each CHOP edge, within the 1 ns step of the transient. HOLD stays below
+50 uV while PH1 runs. The running current is almost all the charging of the 300 fF loads, and
+clk_watch alone draws 0.53 to 0.57 uA while PH1 runs and 0.81 to 1.81 uA on average over the
+9 us after TCLK stops, which holds its threshold crossing. The running current of the five
+shifters is above the 5 uA of the power budget (architecture, section 11) because every output
+is loaded with 300 fF here. The gates of tune_sc, tune_amp and vt_ref will set the real load.
+
+READY needs 512 periods, which the Icarus self-check (``make logic``) counts exactly, together
+with the phases, the clears by PD_N, PGOOD and CLKLOST and the unknown outputs after reset. In
+ngspice the deck's variant ``--at ready_count=8`` runs a build with an 8-period count, in which
+READY falls 2.38 ns (tt, slow) and 2.40 ns (fast) after CLKLOST rises, and rises again after
+the restart.
