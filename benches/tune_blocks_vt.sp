@@ -27,14 +27,16 @@ xdut   AVDDREF 0 VCM VTP VTN EN ENB VBP vt_ref
 * Phases at AVDD level, 2 ns edges
 * --------------------------------------------------------------------------
 * PH1 in counts 0 to 2 and PH2 in counts 4 to 6 of every 1 us period from
-* 2 us on. CHOP toggles with each period, as tune_ctrl gives it.
+* 2 us on. CHOP toggles with each period, as tune_ctrl gives it. PH2 is
+* held high until the first period, so that C_R's plates have a DC path at
+* the operating point and Newton converges.
 vph1   ph1set  0       pulse(0 {vdd} 2u 2n 2n 373n 1u)
 rph1   ph1set  PH1     1k
 vph1b  ph1bset 0       pulse({vdd} 0 2u 2n 2n 373n 1u)
 rph1b  ph1bset PH1B    1k
-vph2   ph2set  0       pulse(0 {vdd} 2.5u 2n 2n 373n 1u)
+vph2   ph2set  0       pulse({vdd} 0 1.875u 2n 2n 623n 1u)
 rph2   ph2set  PH2     1k
-vph2b  ph2bset 0       pulse({vdd} 0 2.5u 2n 2n 373n 1u)
+vph2b  ph2bset 0       pulse(0 {vdd} 1.875u 2n 2n 623n 1u)
 rph2b  ph2bset PH2B    1k
 vchop  chopset 0       pulse(0 {vdd} 2u 2n 2n 998n 2u)
 rchop  chopset CHOP    1k
@@ -84,14 +86,20 @@ print vt_dc_v cm_error_mv current_ua vcm_v
 * --------------------------------------------------------------------------
 * Settling at the end of PH1
 * --------------------------------------------------------------------------
+* C_R holds VT as it was at the end of PH1, and the master sees it over
+* counts 3 to 7, so the error is the difference of those two in each period.
 tran 1n 12.5u 0 1n
 let vt = v(vtp) - v(vtn)
 let worst = 0
 let period = 5
 while period < 10
-  let t_end = 2e-6 + period * 1e-6 + 374e-9
+  let t_start = 2e-6 + period * 1e-6
+  let t_end = t_start + 374e-9
+  let t_hold = t_start + 375e-9
+  let t_next = t_start + 1e-6
   meas tran vt_end find vt at=$&t_end
-  let error = abs(vt_end - op1.vt_dc_v)
+  meas tran vt_mean avg vt from=$&t_hold to=$&t_next
+  let error = abs(vt_end - vt_mean)
   if error > worst
     let worst = error
   end

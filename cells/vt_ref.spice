@@ -1,5 +1,5 @@
 * ==========================================================================
-* vt_ref.spice  buffered VT reference centred on VCM
+* vt_ref.spice  VT reference around VCM, class-AB follower outputs
 * ==========================================================================
 
 .subckt vt_ref AVDD AVSS VCM VTP VTN EN ENB VBP
@@ -10,58 +10,80 @@
 xm_enp    VBPL   ENB    VBP    AVDD   sg13_hv_pmos w=2u   l=0.5u  ng=1   $ passes VBP
 xm_offp   VBPL   EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1   $ mirrors off
 xm_offn   NBIAS  ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=0.5u  ng=1
-xm_offgp  GATEP  EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1   $ output devices off
-xm_offgn  GATEN  ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=0.5u  ng=1
+xm_offrn  REFN   EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1   $ string to AVDD
+xm_offrl  REFPL  EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1
+xm_offmd  MID    EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1
+xm_offcm  CMS    EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1
+xm_offrp  REFP   ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=0.5u  ng=1   $ NMOS gates low
+xm_offrh  REFNH  ENB    AVSS   AVSS   sg13_hv_nmos w=1u   l=0.5u  ng=1
 xm_pullp  VTP    EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1   $ master gates to AVDD
 xm_pulln  VTN    EN     AVDD   AVDD   sg13_hv_pmos w=1u   l=0.5u  ng=1
 
-* --------------------------------------------------------------------------
-* Reference currents
-* --------------------------------------------------------------------------
-* Both halves of VT come from 1 uA copies of VBP through equal rppd. The
-* sink copy goes through an NMOS diode, so its error shows as a common-mode
-* shift of VTP and VTN and not as a VT error.
-xm_isrc   SUMN   VBPL   AVDD   AVDD   sg13_hv_pmos w=2u   l=2u    ng=1   $ 1 uA, 1/5 VBP unit
-xm_idio   NBIAS  VBPL   AVDD   AVDD   sg13_hv_pmos w=2u   l=2u    ng=1   $ 1 uA
-xm_ndio   NBIAS  NBIAS  AVSS   AVSS   sg13_hv_nmos w=2u   l=4u    ng=1   $ NMOS unit at 1 uA
-xm_isnk   SUMP   NBIAS  AVSS   AVSS   sg13_hv_nmos w=2u   l=4u    ng=1   $ 1 uA
-
-xr_p      VTP    SUMP   AVSS          rppd         w=1u   l=580u           $ 150 kOhm, VT/2
-xr_n      SUMN   VTN    AVSS          rppd         w=1u   l=580u           $ 150 kOhm, VT/2
-
-* The summing nodes follow their outputs above the loop's bandwidth.
-xc_bpp    VTP    SUMP   cap_cmim w=14u  l=14u                            $ 0.3 pF
-xc_bpn    SUMN   VTN    cap_cmim w=14u  l=14u
+* The PMOS wells sit on CMS, TOPP and BOTN. The string and the centring
+* pair are therefore pulled up whole when off, which keeps every well
+* junction reversed.
 
 * --------------------------------------------------------------------------
-* VTP amplifier
+* NMOS bias
 * --------------------------------------------------------------------------
-* NMOS pair into a PMOS mirror, then a PMOS common-source output that
-* sources the charge C_R takes in PH1.
-xm_tailp  TAILP  NBIAS  AVSS   AVSS   sg13_hv_nmos w=4u   l=4u    ng=2   $ 2 uA
-xm_inpa   MIRP   SUMP   TAILP  AVSS   sg13_hv_nmos w=10u  l=2u    ng=2   $ weak inversion
-xm_inpb   GATEP  VCM    TAILP  AVSS   sg13_hv_nmos w=10u  l=2u    ng=2
-xm_ldpa   MIRP   MIRP   AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1   $ 1 uA
-xm_ldpb   GATEP  MIRP   AVDD   AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_outp   VTP    GATEP  AVDD   AVDD   sg13_hv_pmos w=5u   l=1u    ng=1   $ 5 x load, 5 uA
-xm_snkp   VTP    NBIAS  AVSS   AVSS   sg13_hv_nmos w=8u   l=4u    ng=2   $ 4 uA
-xc_mp     GATEP  MILP   cap_cmim w=12u  l=12u                            $ 0.2 pF
-xr_mp     MILP   VTP    AVSS          rppd         w=1u   l=20u            $ 5 kOhm nulling
+* The cascode on VCM gives this copy about the Vsd of the other PMOS
+* sources, which brings the NMOS sinks within a few percent of them.
+xm_idio   NBC    VBPL   AVDD   AVDD   sg13_hv_pmos w=2u   l=2u    ng=1   $ 1 uA, 1/5 VBP unit
+xm_idc    NBIAS  VCM    NBC    NBC    sg13_hv_pmos w=4u   l=1u    ng=1
+xm_ndio   NBIAS  NBIAS  AVSS   AVSS   sg13_hv_nmos w=20u  l=4u    ng=2   $ weak inversion, 1 uA
 
 * --------------------------------------------------------------------------
-* VTN amplifier
+* Centring
 * --------------------------------------------------------------------------
-* PMOS pair into an NMOS mirror, then an NMOS common-source output that
-* sinks the charge C_R returns in PH1.
-xm_tailn  TAILN  VBPL   AVDD   AVDD   sg13_hv_pmos w=4u   l=2u    ng=1   $ 2 uA
-xm_inna   MIRN   SUMN   TAILN  TAILN  sg13_hv_pmos w=10u  l=2u    ng=2   $ well on source
-xm_innb   GATEN  VCM    TAILN  TAILN  sg13_hv_pmos w=10u  l=2u    ng=2
-xm_ldna   MIRN   MIRN   AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1   $ 1 uA
-xm_ldnb   GATEN  MIRN   AVSS   AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
-xm_outn   VTN    GATEN  AVSS   AVSS   sg13_hv_nmos w=5u   l=1u    ng=1   $ 5 x load, 5 uA
-xm_srcn   VTN    VBPL   AVDD   AVDD   sg13_hv_pmos w=8u   l=2u    ng=2   $ 4 uA
-xc_mn     GATEN  MILN   cap_cmim w=12u  l=12u                            $ 0.2 pF
-xr_mn     MILN   VTN    AVSS          rppd         w=1u   l=20u            $ 5 kOhm nulling
+* The string runs between current sources and its level floats. A PMOS
+* pair compares MID with VCM and returns its difference current in equal
+* halves into TOPP and BOTN. The mismatch of the string's sources and sinks
+* then flows in the pair and not in one rppd, and a correction moves both
+* ends together without reaching VT.
+xm_icm    CMS    VBPL   AVDD   AVDD   sg13_hv_pmos w=4u   l=2u    ng=1   $ 2 uA
+xm_cma    CMD    VCM    CMS    CMS    sg13_hv_pmos w=20u  l=4u    ng=2   $ 1 uA
+xm_cmbp   TOPP   MID    CMS    CMS    sg13_hv_pmos w=10u  l=4u    ng=1   $ 0.5 uA
+xm_cmbn   BOTN   MID    CMS    CMS    sg13_hv_pmos w=10u  l=4u    ng=1   $ 0.5 uA
+xm_cmen   CMD    EN     CMN    AVSS   sg13_hv_nmos w=2u   l=0.5u  ng=1
+xm_cmdio  CMN    CMN    AVSS   AVSS   sg13_hv_nmos w=4u   l=8u    ng=2
+xm_cmsp   TOPP   CMN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ half of xm_cma
+xm_cmsn   BOTN   CMN    AVSS   AVSS   sg13_hv_nmos w=2u   l=8u    ng=1   $ half of xm_cma
+
+* --------------------------------------------------------------------------
+* Reference string
+* --------------------------------------------------------------------------
+* About 1 uA through two 155 kOhm rppd around MID sets VT. Each end also
+* carries an NMOS and a PMOS diode of its output pair's devices, which put
+* the pair's gates one Vgs above and one Vsg below the resistor end.
+xm_istp   REFP   VBPL   AVDD   AVDD   sg13_hv_pmos w=4u   l=2u    ng=1   $ 2 uA
+xm_dnp    REFP   REFP   TOPP   AVSS   sg13_hv_nmos w=20u  l=1u    ng=2   $ 2 uA
+xm_dpp    REFPL  REFPL  TOPP   TOPP   sg13_hv_pmos w=20u  l=1u    ng=2   $ 1 uA
+xm_snkp   REFPL  NBIAS  AVSS   AVSS   sg13_hv_nmos w=20u  l=4u    ng=2   $ 1 uA
+xr_p      TOPP   MID    AVSS          rppd         w=1u   l=600u           $ 155 kOhm, VT/2
+
+xr_n      MID    BOTN   AVSS          rppd         w=1u   l=600u           $ 155 kOhm, VT/2
+xm_istn   REFNH  VBPL   AVDD   AVDD   sg13_hv_pmos w=2u   l=2u    ng=1   $ 1 uA
+xm_dnn    REFNH  REFNH  BOTN   AVSS   sg13_hv_nmos w=20u  l=1u    ng=2   $ 1 uA
+xm_dpn    REFN   REFN   BOTN   BOTN   sg13_hv_pmos w=80u  l=1u    ng=8   $ 2 uA
+xm_snkn   REFN   NBIAS  AVSS   AVSS   sg13_hv_nmos w=40u  l=4u    ng=4   $ 2 uA
+
+xc_refp   REFP   AVDD   cap_cmim w=45u  l=45u                            $ 3 pF
+xc_refpl  REFPL  AVDD   cap_cmim w=45u  l=45u                            $ 3 pF
+xc_refnh  REFNH  AVDD   cap_cmim w=45u  l=45u                            $ 3 pF
+xc_refn   REFN   AVDD   cap_cmim w=45u  l=45u                            $ 3 pF
+
+* --------------------------------------------------------------------------
+* Output pairs
+* --------------------------------------------------------------------------
+* Class-AB followers at 5.5 uA idle. They have no loop to ring, and the
+* device that C_R turns on conducts far above idle until it has settled.
+* The PMOS wells sit on the resistor ends, at the outputs' DC level, to keep
+* the step at the start of PH1 from coupling through the wells into the
+* gates. Tied to the outputs they left a slow error of 0.25 mV in VT.
+xm_onp    AVDD   REFP   VTP    AVSS   sg13_hv_nmos w=50u  l=1u    ng=5   $ 2.5 x xm_dnp
+xm_opp    AVSS   REFPL  VTP    TOPP   sg13_hv_pmos w=120u l=1u    ng=12  $ 6 x xm_dpp
+xm_onn    AVDD   REFNH  VTN    AVSS   sg13_hv_nmos w=120u l=1u    ng=12  $ 6 x xm_dnn
+xm_opn    AVSS   REFN   VTN    BOTN   sg13_hv_pmos w=200u l=1u    ng=20  $ 2.5 x xm_dpn
 
 * --------------------------------------------------------------------------
 * Wire loads
@@ -70,5 +92,9 @@ cw_vtp    VTP    AVSS   50f                                              $ wire 
 cw_vtn    VTN    AVSS   50f                                              $ wire load estimate
 cw_vcm    VCM    AVSS   20f                                              $ wire load estimate
 cw_vbpl   VBPL   AVSS   20f                                              $ wire load estimate
+cw_nbias  NBIAS  AVSS   20f                                              $ wire load estimate
+cw_topp   TOPP   AVSS   30f                                              $ wire load estimate
+cw_mid    MID    AVSS   30f                                              $ wire load estimate
+cw_botn   BOTN   AVSS   30f                                              $ wire load estimate
 
 .ends vt_ref

@@ -622,15 +622,129 @@ tune_amp hold drift and power-down current at -40 C (open)
    0.30 mV at 105 C. The cause is not found yet. Power-down current is specified at 27 C and the
    hold drift at fast, 105 C, where both are met.
 
-vt_ref settling (open)
-   The first cut drives VTP and VTN with two-stage Miller amplifiers (2 uA input stage, 5 uA
-   class-A output stage, 0.2 pF and 5 kOhm compensation). When C_R is switched in, each output
-   steps by about 0.15 V, the input stage slews and the output rings, so VT at the end of PH1
-   is 10 to 120 mV off its DC value (target 0.3 mV). With 0.5 pF of compensation and 1 uA in
-   the input stage the error was 79 mV at typical. The output stage's gm at 5 uA puts its pole
-   below the loop's crossover with C_R behind 1.5 kOhm on each output. A fix needs an output
-   stage whose current rises with the step (class AB) within the 20 uA budget, and has not
-   been tried.
+vt_ref settling
+   The first cut drove VTP and VTN with two-stage Miller amplifiers (2 uA input stage, 5 uA
+   class-A output stage, 0.2 pF and 5 kOhm compensation). When C_R and the chopped master
+   gates are switched in at the start of PH1, each output steps by about 0.15 V, the input
+   stage slews and the output rings, and VT at the end of PH1 was 10 to 120 mV off. With
+   0.5 pF of compensation and 1 uA in the input stage the error was still 79 mV at typical. The
+   output stage's gm at 5 uA put its pole below the loop's crossover with C_R behind 1.5 kOhm
+   on each output.
+
+   What the loop needs is that C_R, which keeps VTP - VTN from the end of PH1, and the master,
+   which sees VTP - VTN in counts 3 to 7, get the same value. The bench's settle_error_mv is
+   therefore VT at the end of PH1 less its mean over counts 3 to 7 of the same period, worst
+   over the last five of ten periods, and the target is 0.3 mV. The absolute VT and a common
+   mode within 30 mV of VCM (VTP + VTN - 2 VCM, cm_error_mv) do not enter the tuned cutoff.
+
+   Three steps led to the fix. Their figures are from ngspice runs of the same deck at typical,
+   27 C, unless a corner is named. A flipped voltage follower on each output (2 uA follower,
+   shunt device at 2 uA idle) overshot by 0.1 to 0.2 V, because the shunt's gate is pulled hard
+   by the follower and released only by its 2 uA bias, and the overshoot then decayed at the 4
+   uA of the opposite current source (15 mV error, ``signoff sim`` at typical). A Miller
+   capacitor from the output to the shunt's gate made it worse (77 mV). Class-AB source
+   followers (an NMOS and a PMOS follower in series on each output, their gates set by diodes
+   of the same devices on the ends of the rppd string) settle without overshoot, and the device
+   that C_R turns on conducts far above its idle current until it has settled. Their gates need
+   3 pF to AVDD each, since the step at the start of PH1 couples into them and the diodes
+   rectify it. The resulting charge drains through the 155 kOhm string with a time constant
+   near the period, which left 0.93 mV with 1 pF. The PMOS followers' wells went from the
+   outputs to the resistor ends, which sit at the same DC level. That cut the coupling into the
+   gates and took slow, 105 C from 0.25 mV to 0.03 mV. With 2 pF per gate the worst case was
+   0.23 mV at fast, -40 C, and 3 pF were kept (four cap_cmim of 45 um by 45 um).
+
+   The string runs between current sources, and the first centring (a PMOS pair holding the
+   string's middle at VCM) took the mismatch of the PMOS sources and NMOS sinks through one
+   rppd. NMOS copies about 9% above their diode at fast put VTP + VTN 44 mV below 2 VCM. The
+   pair now compares the middle with VCM and returns its difference current in equal halves to
+   both ends of the string, and the NMOS bias copy is cascoded on VCM to give it the Vsd of the
+   other PMOS sources. The sink under the VTN follower's gate has the least room, 0.20 V
+   against a saturation voltage of 0.10 to 0.15 V at slow.
+
+   The bench also had C_R floating at the operating point (PH1 and PH2 both low), so every
+   operating point fell back to transient stepping, including the first cut's, and its DC
+   figures were not reliable. PH2 is now held high until the first period.
+
+   The table below gives the figures of ``signoff sim signoff/railquietfilter.toml
+   tune_blocks_vt --corner tt,slow,fast --at temp=-40,27,105 -j 2`` on the schematic, where
+   every operating point converged by Newton. The current at typical, 27 C is inside the
+   20 uA of the power budget. Power-down current is specified at 27 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Temperature (C)
+        - VT (mV)
+        - VTP + VTN - 2 VCM (mV)
+        - Settling error (mV)
+        - Current (uA)
+        - Power-down current (nA)
+      * - tt
+        - -40
+        - 301.0
+        - -7.6
+        - 0.076
+        - 19.18
+        - 0.00843
+      * - tt
+        - 27
+        - 303.9
+        - -6.8
+        - 0.072
+        - 18.95
+        - 0.0636
+      * - tt
+        - 105
+        - 308.6
+        - -6.7
+        - 0.043
+        - 18.78
+        - 2.41
+      * - slow
+        - -40
+        - 322.1
+        - 8.1
+        - 0.066
+        - 18.84
+        - 0.000123
+      * - slow
+        - 27
+        - 326.8
+        - 8.3
+        - 0.051
+        - 18.65
+        - 0.00276
+      * - slow
+        - 105
+        - 333.4
+        - 7.8
+        - 0.031
+        - 18.52
+        - 1.05
+      * - fast
+        - -40
+        - 275.5
+        - -18.5
+        - 0.098
+        - 19.47
+        - 0.574
+      * - fast
+        - 27
+        - 277.1
+        - -17.2
+        - 0.093
+        - 19.21
+        - 1.52
+      * - fast
+        - 105
+        - 280.5
+        - -16.5
+        - 0.083
+        - 19.01
+        - 8.5
+
+   Mismatch samples of this bench were not run.
 
 4. Crossing runs
 ================
