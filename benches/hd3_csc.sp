@@ -6,7 +6,7 @@
 .include $ROOT/benches/static_mode.spice
 .include $ROOT/cells/filter_core_csc.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
-+ DVDD 0 TCLK RSTN TUNE READY railquietfilter
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
 
 * twin: the same biquad with gm_cell_csc cells, its own bias pin and loads,
 * on the same supply and control pins

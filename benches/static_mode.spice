@@ -3,6 +3,7 @@
 * ==========================================================================
 * The controller is held in reset with TUNE low and no clock, so the tuned
 * mode's blocks stay off and the trim code sets the cutoff.
+.include $ROOT/benches/static_top.spice
 vtclk tclkset 0 0
 rtclk tclkset TCLK 100
 vrstn rstnset 0 0

@@ -5,7 +5,7 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/static_mode.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
-+ DVDD 0 TCLK RSTN TUNE READY railquietfilter
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
 
 * The two-integrator loop has a latched common-mode solution as well, so every
 * node is started near the working operating point, from which Newton

@@ -43,7 +43,7 @@ def cutoff_at(code):
 .param trim1 = {code >> 1 & 1}
 .param trim0 = {code & 1}
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
-+ DVDD 0 TCLK RSTN TUNE READY railquietfilter
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
 vavdd avddset 0 {{vdd}}
 ravdd avddset AVDD 0.5
 vinp drivep VCM dc 0 ac 0.5

@@ -5,7 +5,7 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/static_mode.spice
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
-+ DVDD 0 TCLK RSTN TUNE READY railquietfilter
++ DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
 .include $ROOT/benches/nodesets.spice
 
 vavdd avddset 0 {vdd}

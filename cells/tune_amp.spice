@@ -91,6 +91,11 @@ xm_pfp    FILT   EN     VCM    AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
 xm_ptn    VTUNE  ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
 xm_ptp    VTUNE  EN     VCM    AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
 
+* M parked on VCM too, because with the master and its CMFB off nothing else
+* holds it, and the loop then starts from M's working level.
+xm_pmp    MP     ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+xm_pmn    MN     ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+
 * --------------------------------------------------------------------------
 * Wire loads
 * --------------------------------------------------------------------------
