@@ -26,7 +26,7 @@ LOOP_PORTS = {"xdut.cmx": ("cmxd", "cmxs"), "xdut.cmy": ("cmyd", "cmys")}
 
 # the twin joins them outside its instance, and its gm_cell_csc cells have other nodes
 TWIN_PORTS = {"xdut.cmx": "tcmx", "xdut.cmy": "tcmy"}
-CELLS = ("xgin.", "xgq.", "xgi.", "xgfb.")
+CELLS = ("xgin.", "xgq.", "xgi.", "xgfb.", "xmaster.")
 
 
 # ==========================================================================

@@ -12,7 +12,6 @@ xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 * from_tune = 1: the filter starts in the static mode and TUNE rises at 40 us.
 .param from_tune = 0
 .param tune_at   = {from_tune ? 40u : 0}
-.param stop      = {from_tune ? 540u : 640u}
 
 vavdd avddset 0 pwl(0 0 10u {vdd})
 ravdd avddset AVDD 0.5
@@ -30,7 +29,7 @@ vinn driven VCM dc {incm} sin({incm} -0.05 50k)
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xcore.hold)
-tran 0.05u {stop} 0 0.2u
+tran 0.05u 640u 0 0.2u
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata lock_io.txt vin vout
