@@ -3,6 +3,7 @@
 * cmfb.sp  loop gain of both common-mode loops, common-mode step
 * ==========================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/static_top.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -11,7 +12,7 @@ vinn driven VCM dc {incm}
 
 * The tuned mode's inputs rest as the controller leaves them in reset.
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 cmxd cmxs cmyd cmys
-+ DVDD 0 0 0 0 DVDD 0 clklost filter_core
++ DVDD 0 0 0 0 DVDD 0 clklost filter_core_static
 
 * every node started near the working operating point, as in the ac bench
 .include $ROOT/benches/nodesets_core.spice

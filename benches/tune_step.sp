@@ -7,6 +7,7 @@
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter
 .include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_tuned.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -22,15 +23,10 @@ vinn driven VCM dc {incm}
 .param tclk_step_at = 30u
 .param tclk_period_after = 127.5n
 
-.param vint_start = 0
 .include $ROOT/benches/tuned_ic.spice
 
 .control
 set num_threads=1
-op
-let start = v(vtune_start)
-alterparam vint_start = $&start
-reset
 save v(xdut.xcore.vtune)
 tran 0.05u 330u 0 0.05u
 wrdata tune_step_vtune.txt v(xdut.xcore.vtune)

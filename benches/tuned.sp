@@ -7,6 +7,7 @@
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter
 .include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_tuned.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -37,16 +38,10 @@ vinn3 t2n t3n sin(0 -0.05 62.5k)
 vinn4 t3n t4n sin(0 -0.05 200k)
 vinn5 t4n VCM sin(0 -0.05 250k)
 
-.param vint_start = 0
 .include $ROOT/benches/tuned_ic.spice
 
 .control
 set num_threads=1
-op
-let start = v(vtune_start)
-print start
-alterparam vint_start = $&start
-reset
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vtune)
 tran 0.05u 220u 0 0.05u
 let vin = v(inp) - v(inn)

@@ -7,6 +7,7 @@
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter
 .include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_tuned.spice
 
 vavdd avddset 0 {vdd}
 ravdd avddset AVDD 0.5
@@ -22,20 +23,15 @@ vgate tclk_gate 0 pwl(0 1 59.99u 1 60u 0)
 vinp drivep VCM dc {incm} sin({incm} 0.05 50k)
 vinn driven VCM dc {incm} sin({incm} -0.05 50k)
 
-.param vint_start = 0
 .include $ROOT/benches/tuned_ic.spice
 
 .control
 set num_threads=1
-op
-let start = v(vtune_start)
-alterparam vint_start = $&start
-reset
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vtune) v(xdut.xcore.hold) v(ready)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.vtune) v(xdut.xcore.xtune.hold) v(ready)
 tran 0.05u 1060u 0 0.2u
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata clock_stop_io.txt vin vout
-wrdata clock_stop_logic.txt v(xdut.xcore.hold) v(ready) v(xdut.xcore.vtune)
+wrdata clock_stop_logic.txt v(xdut.xcore.xtune.hold) v(ready) v(xdut.xcore.vtune)
 .endc
 .end

@@ -7,6 +7,7 @@
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter
 .include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_tuned.spice
 
 .param vpp = 1
 vavdd avddset 0 {vdd}
@@ -20,15 +21,10 @@ vgate tclk_gate 0 1
 vinp drivep VCM dc {incm} sin({incm} {0.255 * vpp} 10k)
 vinn driven VCM dc {incm} sin({incm} {-0.255 * vpp} 10k)
 
-.param vint_start = 0
 .include $ROOT/benches/tuned_ic.spice
 
 .control
 set num_threads=1
-op
-let start = v(vtune_start)
-alterparam vint_start = $&start
-reset
 * 100 us of settling, then the two periods that the spectrum takes, as in
 * the static hd3 bench
 save v(outp) v(outn)

@@ -28,11 +28,11 @@ vinn driven VCM dc {incm} sin({incm} -0.05 50k)
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xcore.hold)
+save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xcore.xtune.hold)
 tran 0.05u 640u 0 0.2u
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata lock_io.txt vin vout
-wrdata lock_logic.txt v(ready) v(xdut.xcore.hold)
+wrdata lock_logic.txt v(ready) v(xdut.xcore.xtune.hold)
 .endc
 .end

@@ -15,10 +15,15 @@ vclocksel clockafter 0 pwl(0 0 {tclk_step_at - 10n} 0 {tclk_step_at - 9n} 1)
 bclock tclkset 0 v = v(tclk_gate) * (v(clockraw) * (1 - v(clockafter)) + v(clockraw2) * v(clockafter))
 rtclk  tclkset TCLK 100
 
+* ngspice lowers trtol to 1 when XSPICE devices are present, which doubles
+* the time points of every clock edge; 7 is its usual value.
+.options xtrtol=7
+
 * READY into a standard-cell input
 cready READY 0 5f
 
-* start value of the loop, by corner and temperature end, for benches that
-* begin at lock
+* start value of the loop for benches that begin at lock, by corner and by
+* start_temp, which a row sets to the temperature that it runs at
+.param start_temp = 27
 .include $ROOT/benches/tuned_start.spice
-bstart vtune_start 0 v = temper > 60 ? {start_hot} : temper < -10 ? {start_cold} : {start_room}
+.param vint_start = {start_temp > 60 ? start_hot : start_temp < -10 ? start_cold : start_room}

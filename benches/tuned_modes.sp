@@ -7,6 +7,7 @@
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter
 .include $ROOT/benches/nodesets.spice
+.include $ROOT/benches/nodesets_tuned.spice
 
 * mode_case 1: static, TUNE raised at 100 us and lowered at 500 us
 * mode_case 2: tuned from the start value, RSTN low at 100 us
@@ -32,19 +33,10 @@ vinp2 t1p VCM sin(0 0.05 50k)
 vinn1 driven t1n sin(0 -0.255 10k)
 vinn2 t1n VCM sin(0 -0.05 50k)
 
-.param vint_start = 0
-bmode mode_sel 0 v = {mode_case}
 .include $ROOT/benches/tuned_ic.spice
 
 .control
 set num_threads=1
-op
-let start = v(vtune_start)
-let case = v(mode_sel)
-if case > 1.5
-  alterparam vint_start = $&start
-  reset
-end
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xcore.vtune) v(xdut.xcore.en)
 tran 0.05u 700u 0 0.2u
 let vin = v(inp) - v(inn)

@@ -84,17 +84,15 @@ xc_f2     VTUNE  AVDD   cap_cmim w=52u  l=52u                            $ 4 pF
 * --------------------------------------------------------------------------
 * Preset to VCM
 * --------------------------------------------------------------------------
-xm_pin    VINT   ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
-xm_pip    VINT   EN     VCM    AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_pfn    FILT   ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
-xm_pfp    FILT   EN     VCM    AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-xm_ptn    VTUNE  ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
-xm_ptp    VTUNE  EN     VCM    AVDD   sg13_hv_pmos w=1u   l=1u    ng=1
-
-* M parked on VCM too, because with the master and its CMFB off nothing else
-* holds it, and the loop then starts from M's working level.
-xm_pmp    MP     ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
-xm_pmn    MN     ENB    VCM    AVSS   sg13_hv_nmos w=1u   l=1u    ng=1
+* Long switches, about 1 MOhm each, so VCM sees the 36 pF of the integrator
+* and the filter only above a few kHz in the static mode. The preset settles
+* in well under 1 ms.
+xm_pin    VINT   ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
+xm_pip    VINT   EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
+xm_pfn    FILT   ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
+xm_pfp    FILT   EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
+xm_ptn    VTUNE  ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
+xm_ptp    VTUNE  EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
 
 * --------------------------------------------------------------------------
 * Wire loads
