@@ -9,7 +9,7 @@ MAIN_BENCHES := ac hd3 power startup cmfb model
 CORES   ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),2)
 RULE    := ==========================================================================
 
-.PHONY: all netlists csc-line sim logic model-figures test unit signoff prestudy crossings nodesets vds-loop-nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups margins clean FORCE
+.PHONY: all netlists csc-line sim logic tuned tuned-start model-figures test unit signoff prestudy crossings nodesets vds-loop-nodesets layout layout-plot layout-rules plots linearity spectrum mismatch mismatch-groups margins clean FORCE
 
 all: netlists
 
@@ -102,6 +102,14 @@ vds-loop-nodesets: netlists layout
 
 # model HD3 and supply rejection beside the transistors, figures without a
 # limit, outside CI, written into doc/design_notes.rst
+# The tuned benches run far longer than CI allows (design notes, section 3,
+# "Cost of a tuned transient"); these targets run them and keep their record.
+tuned-start: netlists layout build/tune_ctrl
+	$(PYTHON) benches/tuned_start.py
+
+tuned: netlists layout build/tune_ctrl
+	$(PYTHON) benches/tuned_record.py $(CORES)
+
 model-figures: netlists layout
 	$(PYTHON) benches/model_figures.py $(CORES)
 
@@ -148,8 +156,9 @@ plots: layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff: netlists layout
-	@git diff --quiet -- cells/filter_core_csc.spice benches/gm_cell_loops.spice benches/filter_schematic.spice || { echo "a generated netlist differs from its generator"; exit 1; }
+signoff: netlists layout build/tune_ctrl
+	@git diff --quiet -- cells/filter_core_csc.spice benches/gm_cell_loops.spice benches/filter_schematic.spice \
+	    benches/static_top.spice || { echo "a generated netlist differs from its generator"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

@@ -7,7 +7,7 @@ import tempfile
 import unittest
 
 from measure import MeasureError
-from measure.deck import bench_body, committed_code, printed_value, run_deck
+from measure.deck import bench_body, committed_code, inline_includes, printed_value, run_deck
 
 
 class Deck(unittest.TestCase):
@@ -66,13 +66,17 @@ op
 
     def test_bench_body(self):
         os.mkdir(os.path.join(self.directory, "benches"))
+        os.mkdir(os.path.join(self.directory, "cells"))
+        with open(os.path.join(self.directory, "cells", "a.spice"), "w") as handle:
+            handle.write("r9 out 0 1k\n")
         path = os.path.join(self.directory, "benches", "tone.sp")
         with open(path, "w") as handle:
             handle.write("* tone bench\n.include $ROOT/cells/a.spice\n.control\nwrdata tone_out.txt v(out)\n"
                          ".endc\n.end\n")
         body = bench_body(self.directory, "tone.sp", {"tone_out.txt": "record_1.txt"})
         self.assertNotIn("tone bench", body)
-        self.assertIn(f".include {self.directory}/cells/a.spice", body)
+        self.assertIn("r9 out 0 1k", body)
+        self.assertNotIn(".include", body)
         self.assertIn("wrdata record_1.txt v(out)", body)
         self.assertNotRegex(body, r"(?m)^\.end\s*$")
         with self.assertRaisesRegex(MeasureError, "found 0 times"):
@@ -87,3 +91,37 @@ op
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Includes(unittest.TestCase):
+    def setUp(self):
+        self.root = tempfile.mkdtemp()
+        os.makedirs(os.path.join(self.root, "benches"))
+
+    def tearDown(self):
+        shutil.rmtree(self.root)
+
+    def write(self, name, text):
+        with open(os.path.join(self.root, "benches", name), "w") as out:
+            out.write(text)
+
+    def test_nested_includes_are_inlined_with_root(self):
+        self.write("outer.spice", ".include $ROOT/benches/inner.spice\nr1 a b 1k\n")
+        self.write("inner.spice", '.model m d_cosim (sim_args = ["$ROOT/build/x"])\n')
+        text = inline_includes(".include $ROOT/benches/outer.spice\nv1 a 0 1\n", self.root)
+        self.assertIn(f'sim_args = ["{self.root}/build/x"]', text)
+        self.assertLess(text.index("d_cosim"), text.index("r1 a b"))
+        self.assertNotIn(".include", text)
+
+    def test_include_outside_root_is_kept(self):
+        text = inline_includes(".include /elsewhere/models.lib\n", self.root)
+        self.assertEqual(text.strip(), ".include /elsewhere/models.lib")
+
+    def test_missing_include_fails(self):
+        with self.assertRaises(MeasureError):
+            inline_includes(".include $ROOT/benches/gone.spice\n", self.root)
+
+    def test_include_loop_fails(self):
+        self.write("loop.spice", ".include $ROOT/benches/loop.spice\n")
+        with self.assertRaises(MeasureError):
+            inline_includes(".include $ROOT/benches/loop.spice\n", self.root)
