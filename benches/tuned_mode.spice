@@ -15,6 +15,13 @@ vclocksel clockafter 0 pwl(0 0 {tclk_step_at - 10n} 0 {tclk_step_at - 9n} 1)
 bclock tclkset 0 v = v(tclk_gate) * (v(clockraw) * (1 - v(clockafter)) + v(clockraw2) * v(clockafter))
 rtclk  tclkset TCLK 100
 
+* tune_core's blocks are off until EN rises, and nodes between off devices
+* (the master's drains, the switched capacitor's plates) have no DC path
+* but junction leakage, which leaves Newton a singular matrix. At 1 TOhm
+* Newton still failed at 105 C; 100 GOhm draws 33 pA at 3.3 V, which moves
+* a held VTUNE by about 3.5 mV in 1 ms.
+.options rshunt=1e11
+
 * ngspice lowers trtol to 1 when XSPICE devices are present, which doubles
 * the time points of every clock edge; 7 is its usual value.
 .options xtrtol=7

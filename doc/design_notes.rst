@@ -802,6 +802,38 @@ Comparisons in a control section
    that picked the worst level_up delay failed with a syntax error. The bench compares with
    ``gt`` and ``le``.
 
+Off tuned blocks and Newton
+   With the tuned mode's blocks off, the master's drains and the switched capacitor's plates had
+   no DC path but junction leakage, and Newton met a singular matrix. ``rshunt`` of 1 TOhm cured
+   it at 27 C, but at 105 C Newton still failed while level_down sat on DVDD, and 100 GOhm
+   converges. Set for every bench, it made the model's and the trim search's cell decks, which
+   reach their operating point by gmin stepping, stop with the CSC pairs off (G 13 % low, the
+   model's cutoff 19.9 % off in the first CI run of the tuned mode). It is now set only in the
+   tuned benches (benches/tuned_mode.spice), whose whole top level needs it, and the static
+   benches run without it on the static top level, which has no floating node.
+
+CSC sections off after a fallback
+   The first nodesets of the whole design came from ngspice's transient fallback, which stopped
+   with every CSC pair off (S near 1.65 V at tt, the cutoff 14 % low). A supply ramp never
+   reaches that state. The core keeps the levels of the earlier design's nodesets, and only the
+   tuned mode's new nodes were taken from the new run (benches/nodesets*.spice say so).
+
+Controller in a second analysis
+   The static benches run two or more analyses (op and ac, ac twice and a transient). ivlng runs
+   Icarus once in an ngspice process, so the second analysis warned of mismatched port counts
+   and left the controller's outputs undefined. The static benches take a static top level
+   (benches/static_top.py) with the controller at its reset levels.
+
+Static runs 1.85 times slower
+   tune_core's 330 devices, off in the static mode, made every static transient 1.85 times
+   slower, which would have taken CI to about 215 CPU-minutes. The static top level holds
+   tune_core as its port levels and estimated loads (design notes section 10.2).
+
+Mixed operating point with the controller
+   With the controller in d_cosim the whole top level's operating point did not converge by
+   Newton, and gmin stepping stopped with every CSC pair off. The tuned benches set each cell's
+   CSC nodes at time zero with ``.ic`` (section 10.2).
+
 4. Crossing runs
 ================
 
@@ -2165,3 +2197,129 @@ with the phases, the clears by PD_N, PGOOD and CLKLOST and the unknown outputs a
 ngspice the deck's variant ``--at ready_count=8`` runs a build with an 8-period count, in which
 READY falls 2.38 ns (tt, slow) and 2.40 ns (fast) after CLKLOST rises, and rises again after
 the restart.
+
+10. Tuned mode
+==============
+
+10.1 As built
+-------------
+
+The tuned mode is built at transistor level as architecture section 11 plans it, and its analog
+part sits in tune_core (cells/tune_core.spice): the master (a fifth drawn gm_cell on the filter's
+lines, its gate lines cut by tune_gate in the static mode), a third cmfb_dda on the node pair M,
+vt_ref, tune_sc, tune_amp, clk_watch, five level_up and one level_down. tune_ctrl
+(rtl/tune_ctrl.sv) runs as its RTL in d_cosim with Icarus. In the tuned mode VTUNE sets the
+replica's reference current through a degenerated PMOS into VBNC, in place of the trim base and
+legs. PD_N and PGOOD are tied inactive at the top level until the power-down block exists.
+
+The block benches give the figures below, each on the schematic at every corner and both
+temperature ends (section 3 holds the failures met on the way, section 9 the logic blocks).
+
+.. list-table:: Tuned-mode blocks, block benches, schematic
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Figure, worst over the corners and ends
+   * - tune_sc
+     - tune_blocks_sc
+     - switches at most 1.48 kOhm, C_R 4.70 to 5.74 pF (5.22 pF at tt), 15 to 27 time constants
+       in a 375 ns phase, charge error at most 0.36 %, no output left floating
+   * - vt_ref
+     - tune_blocks_vt
+     - VT 275 to 333 mV, VT at the end of PH1 within 0.098 mV of its value in the master's window,
+       common mode within 18.5 mV of VCM, 18.5 to 19.5 uA
+   * - tune_amp
+     - tune_blocks_amp
+     - gm/C_INT 1.15e5 to 1.80e5 per second, ripple filter 49.8 dB down at 500 kHz and 62.2 dB at
+       1 MHz, offset at most 0.054 mV, DC gain at least 60.1 dB, VTUNE held to 0.30 mV in 1 ms at
+       fast, 105 C, 9.3 to 9.5 uA
+   * - vds_replica, tuned input
+     - tune_blocks_replica
+     - 4.03 uA at VTUNE = AVDD - 1.9 V at tt (committed code 4.0 uA), 5.0 uA/V, 0.37 to 0.55
+       and 1.38 to 2.07 times 4.0 uA at VTUNE 0.5 V above and below that point
+   * - level_up, level_down, clk_watch, tune_ctrl
+     - tune_logic
+     - section 9: phases one TCLK apart, level_up within 3.21 ns, HOLD 2.54 to 2.83 us after the
+       last PH1, READY 2.4 ns after CLKLOST
+
+From these figures the loop was sized on paper: the master's charge against C_R makes the
+differential voltage of M move 3 mV for 1 % of G, M's own pole lies near 160 kHz (10.1 pF a side
+against the switched C_R), and tune_amp with its ripple filter gives a unity gain near 5 kHz with
+about 65 degrees of margin. These are estimates from the block figures, not a loop run.
+
+The tuned range misses at 105 C (section 3, "tuned current range"): 1.54 times 4.0 uA at tt and
+1.38 at slow with VTUNE 0.5 V below the centre, against the 1.6 planned. tune_amp's integrator
+reaches 0.6 V below the centre, which covers 1.41 times at slow, 105 C only if the cells' G
+follows the current in proportion. This is not run yet.
+
+10.2 Static mode with the tuned blocks
+--------------------------------------
+
+Every specification row is taken in the static mode. The static benches run
+benches/static_top.spice, which benches/static_top.py writes from the top level and the filter
+core: the controller stands in its reset state behind the cells' 1 kOhm drive, and tune_core
+stands as its port levels (EN low, VTUNE on its preset, CLKLOST low) and its estimated loads on
+VCM and the lines. Two measurements set this:
+
+- ivlng runs Icarus once in an ngspice process. A second analysis in the same run (the ac
+  bench's op and ac, say) prints a d_cosim warning of mismatched input and output counts, and
+  the controller's outputs are then undefined.
+- tune_core's 330 devices made a static run 1.85 times slower (a 40 us hd3 transient at tt took
+  3.4 s of analysis against 1.86 s without them), which would have taken CI from about 116 to
+  about 215 CPU-minutes.
+
+With the controller in d_cosim the mixed operating point of the whole top level does not
+converge by Newton: gmin stepping completes instead and stops with every CSC pair off (S of each
+cell near 1.62 V at tt, against 2.94 V in the working state), and the three-tone cutoffs of that
+state read 42.71 and 168.60 kHz. With the controller as its reset levels the same netlist
+converges by Newton to the working state, and a supply ramp reaches it too. The tuned benches
+therefore hold each filter cell's CSC nodes (S, T, both drains, both cascode gates and the
+booster source line) at their working levels at time zero with ``.ic``
+(benches/tuned_ic.spice), as the nodesets do in the static benches.
+
+The tune_amp presets go through about 1 MOhm switches, so VCM sees the integrator's and the
+ripple filter's 36 pF only below a few kHz. The static top level stands for the whole one: the
+tuned_method transient at tt (three tones a range) gave 49.707 and 198.511 kHz on the static top
+and 49.700 and 198.484 kHz on the whole top with tune_core and the controller at its reset
+levels, -0.014 % in both ranges, and passband gains within 0.00001 (plain ngspice runs of the
+bench's run.sp with the top swapped, outside signoff). With the static top the static figures at tt are
+unchanged: cutoffs 49.697 and 198.718 kHz (49.699 and 198.73 before), passband -0.0512 dB,
+cmfb_pm 61.557 degrees, vds_loop_pm 63.53 and vds_loop_step_pm 67.29 degrees (signoff sim at tt
+on 2f9e1be's successor, schematic of the static blocks, extracted gm_cell).
+
+The tuned_method bench takes the tuned bench's cutoff from three tones in transient (12.5, 50
+and 62.5 kHz in the low range, 50, 200 and 250 kHz in the high range, an 80 us window each, the
+inverse squared gain fitted as a quadratic in the squared frequency) in the static mode and
+compares it with the ac cutoff of the same run: +0.020 % in the low range and -0.103 % in the
+high range at tt (rows tuned_method_low and tuned_method_high, at most 0.3 %).
+
+10.3 Cost of a tuned transient
+------------------------------
+
+A tuned transient of the whole top level costs far more than architecture section 11 assumed
+(6 to 9 CPU-minutes a simulated millisecond, 0.4 to 0.5 CPU-seconds a microsecond). Measured on
+this design at tt, with one ngspice thread:
+
+- A 20 us run from power-up took 440 s for 17,074 accepted time points, 7.3 ms of device
+  evaluation an iteration, against 4.8 ms in the static filter.
+- Points gather after the TCLK edges that switch a phase: about 110 to 230 points in each
+  125 ns slot where PH1 or PH2 rises (the charge moving between C_R, vt_ref and M), and about 40
+  in a quiet slot (the TCLK edges themselves and the digital event).
+- ngspice lowers trtol to 1 when XSPICE devices are present. ``.options xtrtol=7`` (its usual
+  value) halved the points, and slower clock and bridge edges changed nothing.
+- With xtrtol=7 a run from the static operating point advanced 23 to 40 CPU-seconds a simulated
+  microsecond.
+
+At that rate the tuned bench (220 us at each of seven points) takes about 1.5 to 2.5 CPU-hours a
+point, the lock bench (640 us) 4 to 7 hours, and the whole plan of section 11 several CPU-days.
+CI therefore runs none of the tuned transients, and ``make tuned`` (benches/tuned_record.py) and
+``make tuned-start`` (benches/tuned_start.py) hold them outside CI. Neither was run in this
+landing, so benches/tuned_start.spice still holds one placeholder start value, and every tuned
+row stands on signoff/pending with this reason.
+
+.. tuned record begin
+
+``make tuned`` has not been run.
+
+.. tuned record end

@@ -16,7 +16,10 @@ come from the first round, and D1 from a second reading of the operating point. 
 estimates worked from the plan, not simulation results. Findings T1 to T10 come from a review of
 the filter at typical, of its first corner runs and of the model's fit, and their figures are simulation results.
 Findings R16 to R19 come from a review of the measured design at dbbc16e, and U1 to U4 were met
-while mending them. Their figures are simulation results too.
+while mending them. Their figures are simulation results too. Findings R11 to R15 come from the
+review of the tuned mode's plan, and their fixes are built, but the tuned transients that cover
+them at the filter level have not run (design notes section 10.3), so each names the block bench
+that covers its part so far.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +180,49 @@ while mending them. Their figures are simulation results too.
      - Both banks resized on the node fits, C1/C2 near 0.48 in the high range. Below 0.03 dB of
        peaking in both ranges at every corner.
      - passband_peaking row at both temperature ends of every corner, model_cutoff row
+   * - R11
+     - high
+     - Chopping the master reverses its current at every CHOP edge, and with the cell's 41 ns lag
+       the loop would settle with G 8.9 % high.
+     - tune_ctrl holds BLANK for the 3 TCLK periods after each CHOP edge, and tune_sc parks the
+       master on a dummy pair at VCM meanwhile, make-before-break. C_R is sized for the 5/8 duty.
+     - tune_logic bench: BLANK 374 to 378 ns after each CHOP edge at every corner and both ends;
+       tune_blocks_sc: no output left floating (worst overlap 0.38 ns). The tuned cutoff over
+       the corners is not run (pending tuned_cutoff).
+   * - R12
+     - high
+     - Minimum hv transmission gates around an 8.3 pF C_R settle to only 2.7 to 3.3 time
+       constants in a 375 ns phase.
+     - C_R of 5.22 pF, NMOS-led gates of at most 1.48 kOhm with half-size dummies, and vt_ref's
+       class-AB followers (no loop to ring) that settle VT within 0.098 mV by the end of PH1.
+     - tune_blocks_sc (15 to 27 time constants, charge error at most 0.36 %) and tune_blocks_vt
+       at every corner and both ends, schematic. The tuned bench at slow is not run.
+   * - R13
+     - high
+     - With TCLK stopped and TUNE high the master keeps feeding M and VTUNE runs to the end of its
+       range, while tune_ctrl cannot notice.
+     - clk_watch trips HOLD 2.54 to 2.83 us after the last PH1; HOLD parks the master and opens
+       tune_amp's input and the path from C_INT into the ripple filter, and READY is gated by the
+       raw CLKLOST.
+     - tune_logic (trip time, READY 2.4 ns after CLKLOST with the 8-period build) and
+       tune_blocks_amp (VTUNE held to 0.30 mV in 1 ms at fast, 105 C). tuned_clock_stop is not
+       run (pending tuned_clock_stop).
+   * - R14
+     - high
+     - PD and an AVDD ramp never reached tune_ctrl, so READY could stay high while the analog part
+       is unbiased.
+     - tune_ctrl takes PD_N and PGOOD through synchronisers as a synchronous clear. The pins wait
+       for the power-down block and are tied inactive at the top level.
+     - make logic (Icarus self-check of the clear). The power-down part is not built (pending
+       power_down).
+   * - R15
+     - high
+     - Tuned transients step at TCLK's edges, and 5 to 6 ms a corner would add 1.5 to 3
+       CPU-hours to CI.
+     - Measured far worse: 23 to 40 CPU-seconds a simulated microsecond. CI runs no tuned
+       transient, the static benches run a static top level without tune_core so that CI keeps
+       its budget, and ``make tuned`` and ``make tuned-start`` hold the long runs.
+     - Design notes section 10.3 (measured cost) and CI's time in section 8
    * - R16
      - high
      - 2 Vpp gave -39.2 dBc at slow, 105 C (3 Vpp -24.5 dBc) against -57.3 dBc at slow, -40 C. VCM,

@@ -38,7 +38,15 @@ The blocks are listed in the table below, one file each in cells/.
 | cap_bank | cells/cap_bank.spice | cap_cmim bank switched 4:1 by RANGE |
 | sf_buffer | cells/sf_buffer.spice | PMOS source-follower output buffer |
 | filter_core | cells/filter_core.spice | the filter with its CMFB loops on ports |
-| railquietfilter | cells/railquietfilter.spice | top level |
+| tune_core | cells/tune_core.spice | the tuned mode's analog part |
+| tune_gate | cells/tune_gate.spice | gate-line switches of the master cell |
+| vt_ref | cells/vt_ref.spice | VT around VCM from an rppd drop, class-AB followers |
+| tune_sc | cells/tune_sc.spice | switched C_R, choppers of the master, blanking to the dummy pair |
+| tune_amp | cells/tune_amp.spice | integrator on C_INT, hold switches, ripple filter, VTUNE |
+| clk_watch | cells/clk_watch.spice | lost-clock detector, HOLD |
+| level_up, level_down | cells/level_up.spice, cells/level_down.spice | DVDD to AVDD and AVDD to DVDD level shifters |
+| tune_ctrl | rtl/tune_ctrl.sv | synthesisable controller: phases, CHOP, BLANK, EN, READY |
+| railquietfilter | cells/railquietfilter.spice | top level, with tune_ctrl in d_cosim |
 
 The gm_cell core is drawn by layout/gm_cell.tcl (`make layout`), and doc/gm_cell_layout.png
 shows it. `make netlists` generates three netlists from the cells: cells/filter_core_csc.spice
@@ -49,6 +57,37 @@ that of gm_cell, so that the twin keeps the cell's Vds_c. `make nodesets`
 generates the nodesets of the filter benches from their operating points at typical and slow.
 
 ![gm_cell layout](doc/gm_cell_layout.png)
+
+The tuned mode (TUNE = 1) holds the cutoff against the microcontroller's clock with a
+master-slave loop. A fifth gm_cell, the master, takes a charge G VT for 5 of every 8 TCLK
+periods, a switched C_R takes C_R VT in each period of f_SC = TCLK / 8 = 1 MHz, and tune_amp
+integrates the difference into VTUNE, which sets the replica's current and with it G of all five
+cells, so that the tuned cutoff is (8/5) f_SC C_R / sqrt(C1 C2).
+
+```
+ TCLK, RSTN, TUNE (DVDD) --> tune_ctrl (RTL) --> PH1 PH2 CHOP BLANK EN --> level_up --> AVDD level
+                                  +--> READY             CLKLOST <-- level_down <-- clk_watch (HOLD)
+ vt_ref (VCM +- VT/2) --> chopper --> master gm_cell --> chopper, blank --> M <-- tune_sc (C_R)
+                                                     cmfb_dda on M            |
+                                                     tune_amp: integrator, ripple filter --> VTUNE
+                                                     VTUNE --> vds_replica (with EN) --> all cells
+```
+
+The pins of the IP are listed in the table below. PD is not built yet, and PD_N and PGOOD of
+tune_ctrl are tied inactive at the top level.
+
+| Pin | Type | Use |
+|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V |
+| INP, INN | analog input | common mode at VCM |
+| OUTP, OUTN | analog output | into the ADC's 2 pF per side |
+| VCM | analog output | common-mode reference for the driving stage |
+| IBIAS | bias | 10 uA drawn from the pin |
+| RANGE, TRIM2..TRIM0 | static inputs, AVDD level | range and committed trim code |
+| DVDD, DVSS | logic supply | 1.08 to 1.32 V |
+| TCLK | clock, DVDD level | 8 MHz reference of the tuned mode |
+| RSTN, TUNE | inputs, DVDD level | reset of the controller, tuned mode |
+| READY | output, DVDD level | the tuned mode's lock count has passed |
 
 ## 2. Results
 
@@ -129,6 +168,19 @@ every corner and both temperature ends, with 3.6 dB of margin at slow, 105 C, an
 105 C holds 3 Vpp (-51.7 dBc), so the filter is specified for 2 Vpp. At 2 Vpp the outputs sit between 1.703 and 2.658 V, and X and Y
 between 0.918 and 1.858 V (datasheet, section 4.6).
 
+The tuned mode is built at transistor level with its controller in d_cosim, and its rows are
+not met yet. One tuned-mode row runs in CI, on the method by which the tuned benches take a
+cutoff, and the block benches give the figures of its blocks (design notes, section 10.1). Its
+transients cost 23 to 40 CPU-seconds a simulated microsecond (design notes, section 10.3), so
+the tuned cutoff over the corners, lock, loop margin, spurs, tuned HD3 and the clock stop run
+only in `make tuned`, which has not been run yet, and each stands on signoff/pending.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| tuned_method_low, three-tone cutoff in transient less the ac cutoff, static mode | -0.3 to 0.3 % | +0.020 % | signoff sim at tt, extracted cell | met |
+| tuned_method_high | -0.3 to 0.3 % | -0.103 % | signoff sim at tt, extracted cell | met |
+| tuned cutoff, lock, loop margin, spurs, tuned HD3, clock stop | as planned | not run | `make tuned` | pending |
+
 The drawn gm_cell has its own configuration, signoff/gm_cell.toml, of kind analog. In R1 it
 gave zero DRC errors in the kit's deck, an LVS match of 54 devices and 14 ports, 17,833 um² of
 area (117.2 um by 152.2 um, with the sink units at w 8u), 1,322 fF of extracted wiring, and its G
@@ -155,7 +207,7 @@ design and have not been re-run on the present one.
 ## 3. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
-Magic, Icarus Verilog (iverilog and vvp, for the model), the IHP SG13G2 kit under PDK_ROOT, GNU
+Magic, Icarus Verilog (iverilog and vvp, for the model and for tune_ctrl in d_cosim), the IHP SG13G2 kit under PDK_ROOT, GNU
 make and Python 3 with NumPy and the klayout module (matplotlib only for `make plots`). `signoff` judges every row of
 the specification from the benches, and only its last line SIGNOFF PASS means signed off. Until
 then the run ends in SIGNOFF OPEN, and signoff/pending lists every unmet figure and every part not
@@ -187,7 +239,10 @@ device group's mismatch moves HD3 (design notes, section 7), both outside CI. `m
 runs the hd3 bench at 2 and 3 Vpp at every corner and both temperature ends with every device's
 Vds less Vdsat saved, and writes the device groups nearest the edge of their region into the
 design notes (section 7). `make nodesets` and `make vds-loop-nodesets` regenerate the benches'
-nodesets after a circuit or layout change. `make plots`
+nodesets after a circuit or layout change. `make logic` compiles tune_ctrl and runs its
+Icarus self-check. `make tuned-start` writes the loop's start values from settled runs at every
+corner and temperature end, and `make tuned` runs the long tuned-mode benches and writes their
+figures, failures too, into the design notes (section 10), both far outside CI's time. `make plots`
 draws the datasheet's curves from the bench outputs of the last full run.
 .ci/run installs what CI needs and calls `make test`.
 
@@ -200,6 +255,7 @@ The repository holds the sources below.
 | cells/ | block subcircuits |
 | benches/ | ngspice decks, the fixture they share, the prestudy, trim, model, nodeset, crossing, record and mismatch scripts, post.py |
 | model/ | real-number SystemVerilog model of the filter and its tone testbench |
+| rtl/ | tune_ctrl and its Icarus self-check |
 | params/trim.spice | the committed trim code, included by every bench |
 | layout/gm_cell.tcl | Magic script of the drawn gm_cell |
 | measure/ | measurement code: spectrum, distortion, cutoff, phase margin, noise and its contributors, polynomial fit, model fit and runs, layout rules |
