@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/railquietfilter.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := ac hd3 power startup cmfb model
+MAIN_BENCHES := ac hd3 power startup cmfb model tuned_method
 # cores for signoff and the model bench, from make's -j when given
 CORES   ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),2)
 RULE    := ==========================================================================

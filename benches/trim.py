@@ -44,6 +44,8 @@ def cutoff_at(code):
 .param trim0 = {code & 1}
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
+* the filter's nodesets, as in the ac bench, so that no code meets a latched state
+.include {ROOT}/benches/nodesets.spice
 vavdd avddset 0 {{vdd}}
 ravdd avddset AVDD 0.5
 vinp drivep VCM dc 0 ac 0.5
