@@ -3,6 +3,7 @@
 # benches/trim.py  cutoff trim search and the committed code
 # ==========================================================================
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -30,6 +31,14 @@ def fixture():
     return inline_includes(".include $ROOT/benches/fixture.spice\n.include $ROOT/benches/static_mode.spice\n", ROOT)
 
 
+def code_nodesets():
+    # The filter's nodesets, as in the ac bench, so that no code meets a latched
+    # state, less the trim gates and legs, whose levels follow the code.
+    with open(os.path.join(ROOT, "benches", "nodesets.spice")) as handle:
+        lines = handle.read().splitlines()
+    return "\n".join(line for line in lines if not re.search(r"\.xreplica\.xcore\.(trim\d[bm]|leg\d)\)", line))
+
+
 def cutoff_at(code):
     # low range ac of the whole filter with the code on the trim pins
     name = f"filter_code{code}"
@@ -44,8 +53,7 @@ def cutoff_at(code):
 .param trim0 = {code & 1}
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0
 + DVDD 0 TCLK RSTN TUNE READY railquietfilter_static
-* the filter's nodesets, as in the ac bench, so that no code meets a latched state
-.include {ROOT}/benches/nodesets.spice
+{code_nodesets()}
 vavdd avddset 0 {{vdd}}
 ravdd avddset AVDD 0.5
 vinp drivep VCM dc 0 ac 0.5

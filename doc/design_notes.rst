@@ -2318,6 +2318,13 @@ CI therefore runs none of the tuned transients, and ``make tuned`` (benches/tune
 landing, so benches/tuned_start.spice still holds one placeholder start value, and every tuned
 row stands on signoff/pending with this reason.
 
+One short tuned run was made. benches/tuned_power.sp (``signoff sim ... tuned_power --corner
+tt``, 8 us of the whole top level with TUNE high from the start and the controller leaving reset at
+0.3 us) read 577.7 uA from AVDD, 1.906 mW, averaged over four f_SC periods from 4 us, with EN at
+3.2997 V. That is below the static mode's 1.98 mW although tune_core adds its currents, and it was
+taken before the loop had settled, so it is recorded and not yet explained, and no row is set on
+it.
+
 .. tuned record begin
 
 ``make tuned`` has not been run.
