@@ -246,13 +246,13 @@ BENCHES = {
 }
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+def main(benches=BENCHES, script="post.py", errors=(MeasureError,)):
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print(f"usage: {script} {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
-        BENCHES[sys.argv[1]]()
-    except MeasureError as error:
+        benches[sys.argv[1]]()
+    except errors as error:
         print(f"post {sys.argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.distortion import harmonic_distortion  # noqa: E402
 from measure.response import cutoff, damping_from_overshoot, margin_from_damping, step_overshoot  # noqa: E402
@@ -196,17 +198,5 @@ BENCHES = {
 }
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        print(f"usage: post_tuned.py {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[sys.argv[1]]()
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"post {sys.argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main(BENCHES, "post_tuned.py", (MeasureError, KeyError, ValueError)))

@@ -6,12 +6,8 @@ import numpy as np
 from . import MeasureError
 
 
-def periodic_spectrum(time, signal, span, samples):
-    """Line amplitudes of the last span of a record, resampled on samples uniform points.
-
-    The span ends at the last time point and is taken as one period of the
-    grid, so no window is needed. Line k lies at k / span.
-    """
+def checked_record(time, signal):
+    """time and signal as float arrays of one length, finite, with time rising."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
@@ -20,6 +16,16 @@ def periodic_spectrum(time, signal, span, samples):
         raise MeasureError("record holds nan or inf")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
+    return time, signal
+
+
+def periodic_spectrum(time, signal, span, samples):
+    """Line amplitudes of the last span of a record, resampled on samples uniform points.
+
+    The span ends at the last time point and is taken as one period of the
+    grid, so no window is needed. Line k lies at k / span.
+    """
+    time, signal = checked_record(time, signal)
 
     start = time[-1] - span
     if start < time[0] - 1e-12 * span:

@@ -6,21 +6,10 @@ import math
 import numpy as np
 
 from . import MeasureError
+from .spectrum import checked_record
 
 # points per period of the highest line when a record is resampled
 POINTS_PER_PERIOD = 64
-
-
-def _record(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal differ in length or are empty")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, signal
 
 
 def _whole(frequency, span):
@@ -37,7 +26,7 @@ def phasors(time, signal, frequencies, span, stop=None):
     periods in the span, so no window is needed. The phase is that of a
     cosine at the start of the span.
     """
-    time, signal = _record(time, signal)
+    time, signal = checked_record(time, signal)
     stop = time[-1] if stop is None else float(stop)
     start = stop - span
     if span <= 0 or start < time[0] - 1e-9 * span or stop > time[-1] + 1e-9 * span:
@@ -164,7 +153,7 @@ def spur_levels(time, signal, tone, spacing, highest):
         raise MeasureError("spacing is not a whole multiple of the tone")
     step = int(round(ratio))
     count = int(math.floor(highest / spacing + 1e-9))
-    time, signal = _record(time, signal)
+    time, signal = checked_record(time, signal)
     start = time[-1] - span
     if start < time[0] - 1e-9 * span:
         raise MeasureError("record shorter than one period of the tone")
