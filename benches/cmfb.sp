@@ -12,7 +12,7 @@ vinn driven VCM dc {incm}
 
 * The tuned mode's inputs rest as the controller leaves them in reset.
 xdut AVDD 0 INP INN OUTP OUTN VCM IBIAS RANGE TRIM2 TRIM1 TRIM0 cmxd cmxs cmyd cmys
-+ DVDD 0 0 0 0 DVDD 0 clklost filter_core_static
++ DVDD 0 0 0 0 DVDD 0 clklost filter_core
 
 * every node started near the working operating point, as in the ac bench
 .include $ROOT/benches/nodesets_core.spice

@@ -3,7 +3,6 @@
 * ==========================================================================
 * Every filter bench includes this file and adds the filter, its supply and its input.
 .include $ROOT/cells/filter_core.spice
-.include $ROOT/cells/tune_core.spice
 .include $ROOT/cells/railquietfilter.spice
 .include $ROOT/params/trim.spice
 .param range_sel = 0

@@ -1,6 +1,8 @@
 * ==========================================================================
 * tuned_mode.spice  logic pins and clock of the tuned mode
 * ==========================================================================
+.include $ROOT/cells/tune_core.spice
+
 * TCLK is the microcontroller's 8 MHz clock with 2 ns edges, stopped and
 * started by the bench's tclk_gate. At tclk_step_at, a whole number of
 * periods, a second clock of period tclk_period_after takes over while the
