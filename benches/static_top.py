@@ -18,16 +18,15 @@ vblanko BLANKO DVSS {dvdd}
 veno    ENO    DVSS 0
 vreadyo READYO DVSS 0"""
 
-# tune_core off, as its ports see it: EN low, VTUNE on its preset, CLKLOST low,
-# and its estimated loads on the shared nodes
+# tune_core off, as its ports see it: EN low, VTUNE resting on its capacitors
+# near AVDD, CLKLOST low, and its estimated loads on the shared nodes
 TUNE_CORE_OFF = """.subckt tune_core AVDD AVSS VCM VDREF VSBV IREFC VBTAIL VBLD VBN VBNC VBP VTUNE EN ENB
 + DVDD DVSS PH1D PH2D CHOPD BLANKD END CLKLOST
 xtune_en  EN     AVDD  AVSS  AVSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xtune_enb ENB    AVSS  AVDD  AVDD  sg13_hv_pmos w=4u l=0.45u ng=2
-xtune_vt  VTUNE  ENB   VCM   AVSS  sg13_hv_nmos w=0.5u l=40u ng=1
 xtune_lst CLKLOST DVDD DVSS  DVSS  sg13_hv_nmos w=1u l=0.45u ng=1
-rtune_int VCM    tune_int 1meg
-ctune_int tune_int AVDD 32p
+ctune_vt  VTUNE  AVDD  36p
+rtune_vt  VTUNE  AVDD  100meg
 ctune_vcm VCM    AVSS  0.15p
 ctune_vsb VSBV   AVSS  50f
 ctune_irc IREFC  AVSS  20f

@@ -82,17 +82,13 @@ xr_f2c    F2B    VTUNE  AVSS          rppd         w=0.5u l=1075u
 xc_f2     VTUNE  AVDD   cap_cmim w=52u  l=52u                            $ 4 pF
 
 * --------------------------------------------------------------------------
-* Preset to VCM
+* No preset
 * --------------------------------------------------------------------------
-* Long switches, about 1 MOhm each, so VCM sees the 36 pF of the integrator
-* and the filter only above a few kHz in the static mode. The preset settles
-* in well under 1 ms.
-xm_pin    VINT   ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
-xm_pip    VINT   EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
-xm_pfn    FILT   ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
-xm_pfp    FILT   EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
-xm_ptn    VTUNE  ENB    VCM    AVSS   sg13_hv_nmos w=0.5u l=40u   ng=1
-xm_ptp    VTUNE  EN     VCM    AVDD   sg13_hv_pmos w=0.5u l=20u   ng=1
+* VINT and the ripple filter are not preset to VCM. Their 36 pF sits on
+* AVDD and follows it up at power-up, and a preset switch then drew about
+* 2 uA out of VCM for some 100 us, which stretched the filter's start-up to
+* 92 us. With EN low they rest on their capacitors, and the loop starts from
+* there.
 
 * --------------------------------------------------------------------------
 * Wire loads
