@@ -829,6 +829,14 @@ Static runs 1.85 times slower
    slower, which would have taken CI to about 215 CPU-minutes. The static top level holds
    tune_core as its port levels and estimated loads (design notes section 10.2).
 
+Integrator preset on VCM
+   tune_amp first preset its integrator and ripple filter (36 pF on AVDD) to VCM while EN was
+   low, through about 1 MOhm switches. At power-up those capacitors follow AVDD up and the
+   presets then drew about 2 uA out of VCM for some 100 us, and the filter's start-up grew from
+   20.3 to 92.1 to 95.9 us (first CI run of the tuned mode, against the 100 us limit). The
+   presets are gone: VINT and the filter rest on their capacitors while EN is low, and the loop
+   starts from there.
+
 Mixed operating point with the controller
    With the controller in d_cosim the whole top level's operating point did not converge by
    Newton, and gmin stepping stopped with every CSC pair off. The tuned benches set each cell's
@@ -2259,8 +2267,9 @@ follows the current in proportion. This is not run yet.
 Every specification row is taken in the static mode. The static benches run
 benches/static_top.spice, which benches/static_top.py writes from the top level and the filter
 core: the controller stands in its reset state behind the cells' 1 kOhm drive, and tune_core
-stands as its port levels (EN low, VTUNE on its preset, CLKLOST low) and its estimated loads on
-VCM and the lines. Two measurements set this:
+stands as a stub with its port levels (EN low, VTUNE resting near AVDD, CLKLOST low) and its
+estimated loads on VCM and the lines, under tune_core's own name, so that the static benches run
+the real filter_core and a patch to it reaches them. Two measurements set this:
 
 - ivlng runs Icarus once in an ngspice process. A second analysis in the same run (the ac
   bench's op and ac, say) prints a d_cosim warning of mismatched input and output counts, and
@@ -2278,8 +2287,8 @@ therefore hold each filter cell's CSC nodes (S, T, both drains, both cascode gat
 booster source line) at their working levels at time zero with ``.ic``
 (benches/tuned_ic.spice), as the nodesets do in the static benches.
 
-The tune_amp presets go through about 1 MOhm switches, so VCM sees the integrator's and the
-ripple filter's 36 pF only below a few kHz. The static top level stands for the whole one: the
+tune_amp has no preset on VCM (section 3, "Integrator preset on VCM"). The static top level
+stands for the whole one: the
 tuned_method transient at tt (three tones a range) gave 49.707 and 198.511 kHz on the static top
 and 49.700 and 198.484 kHz on the whole top with tune_core and the controller at its reset
 levels, -0.014 % in both ranges, and passband gains within 0.00001 (plain ngspice runs of the
