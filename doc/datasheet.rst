@@ -92,6 +92,27 @@ The IP has the pins below.
    * - TRIM2, TRIM1, TRIM0
      - static input, AVDD level
      - cutoff trim code, TRIM2 the most significant bit
+   * - DVDD, DVSS
+     - logic supply
+     - 1.08 to 1.32 V, the microcontroller's core supply, for the tuned mode's controller
+   * - TCLK
+     - clock input, DVDD level
+     - 8 MHz reference of the tuned mode
+   * - RSTN
+     - input, DVDD level
+     - reset of the controller, low for the static mode
+   * - TUNE
+     - input, DVDD level
+     - 1 selects the tuned mode, 0 the static mode of every figure below
+   * - READY
+     - output, DVDD level
+     - high once 512 f_SC periods have passed in the tuned mode, low at once when TCLK stops
+
+Every figure of this datasheet is taken in the static mode (TUNE = 0). The tuned mode is built
+(railquietfilter design notes, section 10) but not yet characterised: its transients cost about
+2 CPU-hours a corner, and its rows are open on the pending list. One check of it runs in CI, on
+the static mode: the transient three-tone cutoff that the tuned benches use lies within +0.019 %
+(low range) and -0.104 % (high range) of the ac cutoff at tt, against a 0.3 % bound.
 
 3. Operating conditions
 =======================
@@ -1492,7 +1513,12 @@ transistors.
 9. What was run and what was not
 ================================
 
-R1 ran on the circuits that this datasheet describes, and its lock check passed. The filter's
+R1 ran on the circuits that this datasheet describes before the tuned mode's blocks (off in the
+static mode) and the replica's tuned input were added, and its lock check passed. R6, the clean
+run of the landing that added them, repeats R1's figures within the printed precision except
+the mismatch rows, whose fixed-seed draws moved, and the trim steps: supply rejection worst of
+20 samples 48.1 dB, hd3_mismatch worst -73.7 dBc, output offset 14.7 mV (4 of 40 outside),
+trim_step 4.67 %. The filter's
 configuration ends in SIGNOFF OPEN, because every row that it misses is on the pending list, and
 the gm_cell configuration ends in SIGNOFF PASS. R2 to R5 ran outside CI on the earlier design and
 are not sign-offs. Each planted fault is applied to a copy of the project, and each was caught in

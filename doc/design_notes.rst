@@ -2327,12 +2327,78 @@ CI therefore runs none of the tuned transients, and ``make tuned`` (benches/tune
 landing, so benches/tuned_start.spice still holds one placeholder start value, and every tuned
 row stands on signoff/pending with this reason.
 
+10.4 First runs of the loop
+---------------------------
+
+One lock run was made at tt, outside CI: the tuned_lock deck (power-up over 10 us with TUNE high,
+the controller out of reset at 12 us, a 50 kHz tone of 0.2 Vpp) cut to 90 us and run as a plain
+ngspice run of its run.sp, with VTUNE, M, EN, S of a filter cell and of the master, Vds_v, VCM
+and the AVDD current saved. It took 2,965 s of analysis for 65,196 time points. The table gives
+its levels.
+
+.. list-table:: First lock run, tt, schematic blocks with the extracted gm_cell
+   :header-rows: 1
+
+   * - Time (us)
+     - VTUNE (V)
+     - M, differential (mV)
+     - Vds_v (mV)
+     - VCM (V)
+   * - 12, EN rises
+     - 2.294
+     - 0
+     - 308
+     - 1.829
+   * - 15
+     - 2.385
+     - -14
+     - 26
+     - 1.317
+   * - 30
+     - 2.491
+     - -270
+     - 11
+     - 1.486
+   * - 50
+     - 2.147
+     - -257
+     - 69
+     - 1.283
+   * - 70
+     - 1.788
+     - -189
+     - 171
+     - 1.655
+   * - 89
+     - 1.564
+     - -126
+     - 249
+     - 1.340
+
+The loop acts in the right sense: M goes negative while the master's charge falls short of
+C_R's, and the integrator drives VTUNE down at about 17 mV/us, so that Vds_v climbs back towards
+the 310 mV of lock. It has not locked by 90 us, and two faults show, both open on
+signoff/pending:
+
+- Without a preset the integrator rests near AVDD - 1 V, where the tuned current is nearly zero,
+  so when EN rises Vds_v falls from 308 to 11 mV and the filter stops until the loop has slewed.
+  The loop needs a start point near lock that does not load VCM.
+- The dummy pair sits on VCM and takes the master's common-mode current while BLANK or HOLD parks
+  it. With the master's G near zero that current is large, and VCM swung between 1.28 and 1.85 V.
+
+The run's tone windows (20 us each) read natural frequencies of 10 to 59 kHz, because the filter
+was not settled in any of them.
+
 One short tuned run was made. benches/tuned_power.sp (``signoff sim ... tuned_power --corner
 tt``, 8 us of the whole top level with TUNE high from the start and the controller leaving reset at
 0.3 us) read 577.7 uA from AVDD, 1.906 mW, averaged over four f_SC periods from 4 us, with EN at
 3.2997 V. That is below the static mode's 1.98 mW although tune_core adds its currents, and it was
 taken before the loop had settled, so it is recorded and not yet explained, and no row is set on
 it.
+
+The clean CI run of this landing (R6: ``.ci/run`` on a fresh clone with an empty HOME, beside
+nothing else of the tuned work) took 1,111 s and 114.4 CPU-minutes of user time, with the static
+benches on the static top level and no tuned transient.
 
 .. tuned record begin
 

@@ -168,6 +168,13 @@ every corner and both temperature ends, with 3.6 dB of margin at slow, 105 C, an
 105 C holds 3 Vpp (-51.7 dBc), so the filter is specified for 2 Vpp. At 2 Vpp the outputs sit between 1.703 and 2.658 V, and X and Y
 between 0.918 and 1.858 V (datasheet, section 4.6).
 
+This landing's clean run (R6, `.ci/run` on a fresh clone of its circuits) repeats every static
+figure above within the printed precision, except where the replica's added devices moved the
+fixed-seed mismatch draws or the trim steps: supply_rejection worst of 20 samples 48.1 dB (sample
+10), hd3_mismatch worst -73.7 dBc (slow, sample 4), output_offset_mismatch 14.7 mV with 4 of 40
+outside, output_cm_mismatch 4.0 mV, trim_step 4.67 %, startup_wrong_state 49.8 us and
+hd3_gain_over_csc 27.1 dB. Those are R6's figures; the tables keep R1's.
+
 The tuned mode is built at transistor level with its controller in d_cosim, and its rows are
 not met yet. One tuned-mode row runs in CI, on the method by which the tuned benches take a
 cutoff, and the block benches give the figures of its blocks (design notes, section 10.1). Its
