@@ -2396,8 +2396,8 @@ tt``, 8 us of the whole top level with TUNE high from the start and the controll
 taken before the loop had settled, so it is recorded and not yet explained, and no row is set on
 it.
 
-The clean CI run of this landing (R6: ``.ci/run`` on a fresh clone with an empty HOME, beside
-nothing else of the tuned work) took 1,111 s and 114.4 CPU-minutes of user time, with the static
+The clean CI run of this landing (R6, ``.ci/run`` on a fresh clone with an empty HOME, while one
+tuned run shared the machine) took 1,111 s and 114.4 CPU-minutes of user time, with the static
 benches on the static top level and no tuned transient.
 
 .. tuned record begin
