@@ -2295,7 +2295,7 @@ levels, -0.014 % in both ranges, and passband gains within 0.00001 (plain ngspic
 bench's run.sp with the top swapped, outside signoff). With the static top the static figures at tt are
 unchanged: cutoffs 49.697 and 198.718 kHz (49.699 and 198.73 before), passband -0.0512 dB,
 cmfb_pm 61.557 degrees, vds_loop_pm 63.53 and vds_loop_step_pm 67.29 degrees (signoff sim at tt
-on 2f9e1be's successor, schematic of the static blocks, extracted gm_cell).
+on 8367c2f, schematic of the static blocks, extracted gm_cell).
 
 The tuned_method bench takes the tuned bench's cutoff from three tones in transient (12.5, 50
 and 62.5 kHz in the low range, 50, 200 and 250 kHz in the high range, an 80 us window each, the

@@ -184,8 +184,8 @@ only in `make tuned`, which has not been run yet, and each stands on signoff/pen
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| tuned_method_low, three-tone cutoff in transient less the ac cutoff, static mode | -0.3 to 0.3 % | +0.020 % | signoff sim at tt, extracted cell | met |
-| tuned_method_high | -0.3 to 0.3 % | -0.103 % | signoff sim at tt, extracted cell | met |
+| tuned_method_low, three-tone cutoff in transient less the ac cutoff, static mode | -0.3 to 0.3 % | +0.019 % | R6, extracted cell, tt | met |
+| tuned_method_high | -0.3 to 0.3 % | -0.104 % | R6, extracted cell, tt | met |
 | tuned cutoff, lock, loop margin, spurs, tuned HD3, clock stop | as planned | not run | `make tuned` | pending |
 
 The drawn gm_cell has its own configuration, signoff/gm_cell.toml, of kind analog. In R1 it
