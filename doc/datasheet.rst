@@ -106,7 +106,9 @@ The IP has the pins below.
      - 1 selects the tuned mode, 0 the static mode of every figure below
    * - READY
      - output, DVDD level
-     - high once 512 f_SC periods have passed in the tuned mode, low at once when TCLK stops
+     - high once 512 f_SC periods have passed in the tuned mode, low once clk_watch trips after
+       TCLK stops with PH1 low. If TCLK stops while PH1 is high, PH1 holds clk_watch's ramp
+       reset and READY stays high.
 
 Every figure of this datasheet is taken in the static mode (TUNE = 0). The tuned mode is built
 (railquietfilter design notes, section 10) but not yet characterised: its transients cost about
@@ -183,6 +185,15 @@ The IP is specified for the conditions below, and every testbench of section 4 r
      -
      -
      - committed code, 011
+
+The filter's netlist has a second DC state, in which every CSC pair is cut off, so the third-order
+cancellation is off and the cutoff lies low (railquietfilter design notes, section 10.2, gives its
+levels and cutoffs at typical). It is a stable state, not a solver artefact: a filter started in
+it stays there. A supply ramp does not reach it, but ngspice's operating point of the netlist
+without the project's nodesets can end in it, and with the controller in co-simulation it ends
+there even with them. A simulation of the netlist must therefore start from a supply ramp, or
+from the nodesets in benches/ and, with the controller in co-simulation, the initial conditions
+of benches/tuned_ic.spice as well.
 
 4. Electrical characteristics
 =============================

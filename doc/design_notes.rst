@@ -2121,8 +2121,10 @@ drives only hv NMOS gates.
 The figures below are from ``signoff sim signoff/railquietfilter.toml tune_logic`` on the
 schematic of every block, at each corner and at both temperature ends (``--at temp=-40,105``),
 with the controller's RTL in d_cosim. Gaps and delays are taken at half of AVDD on the 300 fF
-loads, and the trip time from the fall of the last PH1 before TCLK stops. No run log holds a
-d_cosim warning of mismatched port counts.
+loads, and the trip time from the fall of the last PH1 before TCLK stops. The bench stops TCLK
+with PH1 low, and only such a stop trips clk_watch: if TCLK stops while PH1 is high, PH1 holds the
+ramp at AVSS, HOLD never rises and READY stays high. No run log holds a d_cosim warning of
+mismatched port counts.
 
 .. list-table:: tune_logic at each corner and temperature end, schematic
    :header-rows: 1
@@ -2249,7 +2251,7 @@ temperature ends (section 3 holds the failures met on the way, section 9 the log
    * - level_up, level_down, clk_watch, tune_ctrl
      - tune_logic
      - section 9: phases one TCLK apart, level_up within 3.21 ns, HOLD 2.54 to 2.83 us after the
-       last PH1, READY 2.4 ns after CLKLOST
+       last PH1 when TCLK stops with PH1 low (never with PH1 high), READY 2.4 ns after CLKLOST
 
 From these figures the loop was sized on paper: the master's charge against C_R makes the
 differential voltage of M move 3 mV for 1 % of G, M's own pole lies near 160 kHz (10.1 pF a side
