@@ -192,8 +192,8 @@ levels and cutoffs at typical). It is a stable state, not a solver artefact: a f
 it stays there. A supply ramp does not reach it, but ngspice's operating point of the netlist
 without the project's nodesets can end in it, and with the controller in co-simulation it ends
 there even with them. A simulation of the netlist must therefore start from a supply ramp, or
-from the nodesets in benches/ and, with the controller in co-simulation, the initial conditions
-of benches/tuned_ic.spice as well.
+from the nodesets of benches/nodesets.spice and, with the controller in co-simulation, the
+initial conditions of benches/tuned_ic.spice as well.
 
 4. Electrical characteristics
 =============================

@@ -659,6 +659,13 @@ tune_amp hold drift and power-down current at -40 C (open)
    0.30 mV at 105 C. The cause is not found yet. Power-down current is specified at 27 C and the
    hold drift at fast, 105 C, where both are met.
 
+clk_watch with TCLK stopped while PH1 is high (open)
+   clk_watch's ramp is reset by PH1's level through xmrst. tune_ctrl holds PH1 high for three
+   TCLK periods in eight, and a TCLK stop in one of them leaves PH1 high, so the ramp stays at
+   AVSS, HOLD and CLKLOST never rise, READY stays high and the master keeps feeding M. The
+   tune_logic bench stops TCLK with PH1 low only. No fix is built yet; one would reset the ramp
+   on PH1's edges instead of its level (pending tuned_clock_stop).
+
 vt_ref settling
    The first cut drove VTP and VTN with two-stage Miller amplifiers (2 uA input stage, 5 uA
    class-A output stage, 0.2 pF and 5 kOhm compensation). When C_R and the chopped master
@@ -2122,9 +2129,8 @@ The figures below are from ``signoff sim signoff/railquietfilter.toml tune_logic
 schematic of every block, at each corner and at both temperature ends (``--at temp=-40,105``),
 with the controller's RTL in d_cosim. Gaps and delays are taken at half of AVDD on the 300 fF
 loads, and the trip time from the fall of the last PH1 before TCLK stops. The bench stops TCLK
-with PH1 low, and only such a stop trips clk_watch: if TCLK stops while PH1 is high, PH1 holds the
-ramp at AVSS, HOLD never rises and READY stays high. No run log holds a d_cosim warning of
-mismatched port counts.
+with PH1 low; a stop with PH1 high never trips clk_watch (section 3, "clk_watch with TCLK stopped
+while PH1 is high"). No run log holds a d_cosim warning of mismatched port counts.
 
 .. list-table:: tune_logic at each corner and temperature end, schematic
    :header-rows: 1

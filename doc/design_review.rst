@@ -201,14 +201,13 @@ that covers its part so far.
      - high
      - With TCLK stopped and TUNE high the master keeps feeding M and VTUNE runs to the end of its
        range, while tune_ctrl cannot notice.
-     - When TCLK stops with PH1 low, clk_watch trips HOLD 2.54 to 2.83 us after the last PH1;
-       HOLD parks the master and opens tune_amp's input and the path from C_INT into the ripple
-       filter, and READY is gated by the raw CLKLOST. When TCLK stops with PH1 high, PH1 holds
-       clk_watch's ramp reset and HOLD never trips.
+     - clk_watch trips HOLD 2.54 to 2.83 us after the last PH1, but only when TCLK stops with PH1
+       low; HOLD parks the master and opens tune_amp's input and the path from C_INT into the
+       ripple filter, and READY is gated by the raw CLKLOST.
      - tune_logic, which stops TCLK with PH1 low (trip time, READY 2.4 ns after CLKLOST with the
        8-period build), and tune_blocks_amp (VTUNE held to 0.30 mV in 1 ms at fast, 105 C). A
-       stop with PH1 high fails: HOLD never trips, the master keeps feeding M and READY stays
-       high. tuned_clock_stop is not run (pending tuned_clock_stop).
+       stop with PH1 high fails: PH1 holds clk_watch's ramp reset, HOLD never trips, the master
+       keeps feeding M and READY stays high. tuned_clock_stop is not run (pending tuned_clock_stop).
    * - R14
      - high
      - PD and an AVDD ramp never reached tune_ctrl, so READY could stay high while the analog part
