@@ -230,8 +230,9 @@ The two commands are given in the table below.
 `make sim` runs every main bench even when a row misses (output_offset_mismatch, for one), lists
 the missed rows at the end and fails only when a bench could not run. It takes its cores from
 make's `-j` (two when none is given), so `make -j 2 sim` runs two simulations at a time. On a
-fresh clone of this landing `make -j 4 sim` took 6.4 minutes of wall time and 19.7 CPU-minutes,
-printed the figures of every main bench, and listed output_offset_mismatch as the one missed row.
+fresh clone of 660dd95 with an empty HOME, `make -j 2 sim` took 17.7 minutes of wall time beside a
+full CI run and 22.9 CPU-minutes, printed the figures of every main bench (schematic and extracted
+gm_cell, as each bench prints), and listed output_offset_mismatch as the one missed row.
 `make prestudy` runs the pre-study at typical and at both temperature ends of slow and fast, and
 `make crossings` runs each block's shortest bench at the crossing conditions, outside CI.
 `make model-figures` runs the model bench with the transistor filter's hd3 and supply decks at
